@@ -21,13 +21,13 @@ set num_threads=1
 * ngspice cuts trtol to 1 whenever an XSPICE device is present. The bridges of
 * the logic need no such accuracy, and it doubles the timepoints of the LO phase.
 set xtrtol=7
-save v(clk2x) v(xdut.gate_i) v(xdut.gate_ib) v(xdut.gate_q) v(xdut.gate_qb)
+save v(clk2x) v(xdut.xswitch.gi) v(xdut.xswitch.gib) v(xdut.xswitch.gq) v(xdut.xswitch.gqb)
 run
 meas tran clk2x_high max v(clk2x) from=5n to=300n > /dev/null
-meas tran gate_i_max max v(xdut.gate_i) from=5n to=300n > /dev/null
-meas tran gate_ib_max max v(xdut.gate_ib) from=5n to=300n > /dev/null
-meas tran gate_q_max max v(xdut.gate_q) from=5n to=300n > /dev/null
-meas tran gate_qb_max max v(xdut.gate_qb) from=5n to=300n > /dev/null
+meas tran gate_i_max max v(xdut.xswitch.gi) from=5n to=300n > /dev/null
+meas tran gate_ib_max max v(xdut.xswitch.gib) from=5n to=300n > /dev/null
+meas tran gate_q_max max v(xdut.xswitch.gq) from=5n to=300n > /dev/null
+meas tran gate_qb_max max v(xdut.xswitch.gqb) from=5n to=300n > /dev/null
 let gate_held_v = gate_i_max
 if gate_ib_max > gate_held_v
   let gate_held_v = gate_ib_max

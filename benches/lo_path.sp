@@ -12,8 +12,8 @@ venable enable_src 0 {vdd}
 renable enable_src lo_en 100
 
 xdiv clk2x lo_en loi loib loq loqb vdd 0 gyrelle_divider
-xbuf loi loib loq loqb lo_en gi gib gq gqb vdd 0 gyrelle_lo_buffer
-xbank rfp rfn vrf gi gib gq gqb 0 bb_ip bb_qp bb_in bb_qn 0 gyrelle_switch_bank
+xbuf loi loib loq loqb lo_en drive_i drive_ib drive_q drive_qb vdd 0 gyrelle_lo_buffer
+xbank rfp rfn vrf drive_i drive_ib drive_q drive_qb 0 bb_ip bb_qp bb_in bb_qn vdd 0 gyrelle_switch_bank
 
 * vrf, a stand-in for the bias block divider
 vvrf vrf_src 0 {0.4/1.8*vdd}
@@ -36,9 +36,9 @@ rbb_qn bb_qn tia_qn 2k
 cbb_qn tia_qn tia_ref 250p
 
 * pair resistance probe
-* A second bank holds window 0 on, and a 1 Hz test current into its I+ node
+* A second bank, its last stages driven to hold gi and gqb high, holds window 0 on, and a 1 Hz test current into its I+ node
 * sees only the series pair because every capacitor is open at that frequency.
-xprobe probe_rfp probe_rfn vrf vdd 0 0 vdd 0 probe_ip probe_qp probe_in probe_qn 0 gyrelle_switch_bank
+xprobe probe_rfp probe_rfn vrf 0 vdd vdd 0 0 probe_ip probe_qp probe_in probe_qn vdd 0 gyrelle_switch_bank
 iprobe 0 probe_ip dc 0 ac 1
 rprobe_p probe_rfp 0 50
 rprobe_n probe_rfn 0 50
@@ -92,7 +92,7 @@ let duty_i_pct = high/tlo*100
 
 * slowest 10-90% edge of the gate lines
 let edge = 0
-foreach line gi gib gq gqb
+foreach line xbank.gi xbank.gib xbank.gq xbank.gqb
   meas tran t_low when v($line)=$&vlow rise=1 td=$&tlast > /dev/null
   meas tran t_high when v($line)=$&vhigh rise=1 td=$&tlast > /dev/null
   let rise = t_high - t_low
@@ -113,9 +113,9 @@ let edge_ps = edge*1e12
 let cross = 0
 let k = 1
 while k < 5
-  meas tran v_cross find v(gi) when v(gi)=v(gib) cross=$&k td=$&tlast > /dev/null
+  meas tran v_cross find v(xbank.gi) when v(xbank.gi)=v(xbank.gib) cross=$&k td=$&tlast > /dev/null
   let cross = max(cross, v_cross)
-  meas tran v_cross find v(gq) when v(gq)=v(gqb) cross=$&k td=$&tlast > /dev/null
+  meas tran v_cross find v(xbank.gq) when v(xbank.gq)=v(xbank.gqb) cross=$&k td=$&tlast > /dev/null
   let cross = max(cross, v_cross)
   let k = k + 1
 end
@@ -126,10 +126,10 @@ let overlap_v = cross
 * switch turn-on level. The I phase is the centre of windows 0 and 2, the Q
 * phase that of windows 1 and 3.
 let vwin = v(vrf_src)[0] + 0.6
-let window0 = 0.5*(v(gi) + v(gqb) - abs(v(gi) - v(gqb)))
-let window1 = 0.5*(v(gi) + v(gq) - abs(v(gi) - v(gq)))
-let window2 = 0.5*(v(gib) + v(gq) - abs(v(gib) - v(gq)))
-let window3 = 0.5*(v(gib) + v(gqb) - abs(v(gib) - v(gqb)))
+let window0 = 0.5*(v(xbank.gi) + v(xbank.gqb) - abs(v(xbank.gi) - v(xbank.gqb)))
+let window1 = 0.5*(v(xbank.gi) + v(xbank.gq) - abs(v(xbank.gi) - v(xbank.gq)))
+let window2 = 0.5*(v(xbank.gib) + v(xbank.gq) - abs(v(xbank.gib) - v(xbank.gq)))
+let window3 = 0.5*(v(xbank.gib) + v(xbank.gqb) - abs(v(xbank.gib) - v(xbank.gqb)))
 let centre = vector(4)
 let width = vector(4)
 let missing = 0

@@ -22,15 +22,16 @@ vsupply vdd 0 {vdd}
 vreset rst_n 0 {vdd}
 
 * first window held on, short_bb off, DAC at mid code
-vgate_i gate_i 0 {vdd}
-vgate_qb gate_qb 0 {vdd}
-vgate_ib gate_ib 0 0
-vgate_q gate_q 0 0
+* the last stages invert, so their inputs are driven to the opposite levels
+vdrive_i drive_i 0 0
+vdrive_qb drive_qb 0 0
+vdrive_ib drive_ib 0 {vdd}
+vdrive_q drive_q 0 {vdd}
 vshort short_bb 0 0
 vmsb msb 0 {vdd}
 vlow low 0 0
 
-xswitch rfp rfn vrf gate_i gate_ib gate_q gate_qb short_bb bb_ip bb_qp bb_in bb_qn 0 gyrelle_switch_bank
+xswitch rfp rfn vrf drive_i drive_ib drive_q drive_qb short_bb bb_ip bb_qp bb_in bb_qn vdd 0 gyrelle_switch_bank
 xbias rst_n vrf bias_tail bias_dac bias_cascode vdd 0 gyrelle_bias
 xtia_i bb_ip bb_in outip outin sum_ip sum_in bias_tail vdd 0 gyrelle_tia
 xdac_i msb low low low low low sum_ip sum_in bias_dac bias_cascode vdd 0 gyrelle_offset_dac

@@ -31,8 +31,8 @@ rport_n rfn 0 50
 rclk2x clk2x 0 50
 
 xdivider clk2x low lo_i lo_ib lo_q lo_qb vdd_divider 0 gyrelle_divider
-xlobuf lo_i lo_ib lo_q lo_qb low gate_i gate_ib gate_q gate_qb vdd_rest 0 gyrelle_lo_buffer
-xswitch rfp rfn vrf gate_i gate_ib gate_q gate_qb short_bb bb_ip bb_qp bb_in bb_qn 0 gyrelle_switch_bank
+xlobuf lo_i lo_ib lo_q lo_qb low drive_i drive_ib drive_q drive_qb vdd_rest 0 gyrelle_lo_buffer
+xswitch rfp rfn vrf drive_i drive_ib drive_q drive_qb short_bb bb_ip bb_qp bb_in bb_qn vdd_rest 0 gyrelle_switch_bank
 xbias low vrf bias_tail bias_dac bias_cascode vdd_bias 0 gyrelle_bias
 xtia_i bb_ip bb_in outip outin sum_ip sum_in bias_tail vdd_tia_i 0 gyrelle_tia
 xdac_i msb low low low low low sum_ip sum_in bias_dac bias_cascode vdd_rest 0 gyrelle_offset_dac

@@ -4,8 +4,8 @@
 
 * LO path
 xdivider clk2x lo_en lo_i lo_ib lo_q lo_qb vdd vss gyrelle_divider
-xlobuf lo_i lo_ib lo_q lo_qb lo_en gate_i gate_ib gate_q gate_qb vdd vss gyrelle_lo_buffer
-xswitch rfp rfn vrf gate_i gate_ib gate_q gate_qb short_bb bb_ip bb_qp bb_in bb_qn vss gyrelle_switch_bank
+xlobuf lo_i lo_ib lo_q lo_qb lo_en drive_i drive_ib drive_q drive_qb vdd vss gyrelle_lo_buffer
+xswitch rfp rfn vrf drive_i drive_ib drive_q drive_qb short_bb bb_ip bb_qp bb_in bb_qn vdd vss gyrelle_switch_bank
 
 * bias
 xbias rst_n vrf bias_tail bias_dac bias_cascode vdd vss gyrelle_bias

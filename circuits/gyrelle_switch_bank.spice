@@ -1,5 +1,23 @@
 * Gyrelle switch bank, double-balanced 4-path filter with AND-gate switches
-.subckt gyrelle_switch_bank rfp rfn vrf gi gib gq gqb short_bb bb_ip bb_qp bb_in bb_qn vss
+.subckt gyrelle_switch_bank rfp rfn vrf drive_i drive_ib drive_q drive_qb short_bb bb_ip bb_qp bb_in bb_qn vdd vss
+
+* last LO stage, one inverter beside the four gates of each line
+* 80/260 keeps both edges near 70 ps at ss_cold into four switch gates
+xmi_n gi drive_i vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmi_p gi drive_i vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
+xmib_n gib drive_ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmib_p gib drive_ib vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
+xmq_n gq drive_q vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmq_p gq drive_q vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
+xmqb_n gqb drive_qb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmqb_p gqb drive_qb vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
+
+* gate line wiring, estimated until the bank is drawn
+* about 400 um of met2 at 0.15 fF/um each
+cwire_i gi vss 60f
+cwire_ib gib vss 60f
+cwire_q gq vss 60f
+cwire_qb gqb vss 60f
 
 * RF coupling, bottom plate on the pin
 * 51 pF is 7 ohm at 450 MHz
@@ -58,7 +76,7 @@ xmshort_qp bb_qp short_bb vrf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32
 xmshort_in bb_in short_bb vrf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmshort_qn bb_qn short_bb vrf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* path node wiring
+* path node wiring, estimated until the bank is drawn
 * about 300 um of met3 at 0.15 fF/um each
 cwire_ip bb_ip vss 50f
 cwire_qp bb_qp vss 50f
