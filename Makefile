@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup rtl receiver sim test check clean
+.PHONY: all setup rtl receiver sim test check refit path-ripple crossings clean
 
 all: rtl
 
@@ -29,6 +29,24 @@ receiver: setup rtl
 # one bench at one corner: make sim BENCH=idle CORNER=ss_cold
 sim: setup rtl
 	signoff sim signoff/gyrelle.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# every fitted figure again with other baseline orders and a window 0.2 us
+# later, on runs made 0.2 us longer (outside CI, about 45 CPU-minutes)
+REFIT_BENCHES := receiver blocker idle
+refit: setup rtl
+	for bench in $(REFIT_BENCHES); do \
+	  out=build/refit/$$bench; \
+	  signoff sim signoff/gyrelle.toml $$bench --corner $(CORNER) --samples 0 --at t_extra=0.2e-6 --out $$out || exit 1; \
+	  $(PYTHON_VENV)/bin/python benches/measure.py $$bench --refit --dir $$out/spec/$$bench/$(CORNER)_t_extra_2e-07 || exit 1; \
+	done
+
+# supply ripple at the path nodes and TIA outputs, with every supply group
+# rippled and then the LO path, the TIAs and the bias each left quiet
+path-ripple: setup
+	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --out build/path_ripple/all
+	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_lo=0 --out build/path_ripple/lo_quiet
+	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_baseband=0 --out build/path_ripple/baseband_quiet
+	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_bias=0 --out build/path_ripple/bias_quiet
 
 test: setup
 	$(PYTHON_VENV)/bin/python -m pytest -q tests

@@ -6,20 +6,20 @@ Gyrelle receiver small-signal gain at 2 MHz offset, alone and with a -3 dBm bloc
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.3u t_window=1u t_blocker_settle=0.2u
+.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_blocker_settle=0.2u t_extra=0
 .param ripple=0 f_ripple=2e6
 .param offset_in_band=2e6 offset_blocker=40e6
 .param incident_in_band=5m
 * -3 dBm available from 100 ohm is 0.316 V peak incident
 .param incident_blocker={sqrt(2*0.5m*100)}
-.param t_blocker={t_lo+t_settle+t_window}
+.param t_blocker={t_lo+t_settle+t_window+t_extra}
 
 .csparam t_lo={t_lo}
 .csparam f_lo={f_lo}
 .csparam offset_in_band={offset_in_band}
 .csparam offset_blocker={offset_blocker}
 .csparam alone_start={t_lo+t_settle}
-.csparam alone_stop={t_blocker}
+.csparam alone_stop={t_lo+t_settle+t_window}
 .csparam blocked_start={t_blocker+t_blocker_settle}
 .csparam blocked_stop={t_blocker+t_blocker_settle+t_window}
 
@@ -31,14 +31,11 @@ vblocker_n blocker_n 0 sin(0 {-incident_blocker} {f_lo+offset_blocker} {t_blocke
 rport_p src_p rfp 50
 rport_n src_n rfn 50
 
-.tran 100p {t_blocker+t_blocker_settle+t_window} 0 2n
+.tran 100p {t_blocker+t_blocker_settle+t_window+t_extra} 0 2n
 
 .control
 set num_threads=1
 
-* ngspice cuts trtol to 1 whenever an XSPICE device is present. The bridges of
-* the logic need no such accuracy, and it doubles the timepoints of the LO phase.
-set xtrtol=7
 save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(cal_done)
 run
 

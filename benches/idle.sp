@@ -1,4 +1,4 @@
-Gyrelle receiver idle, port terminated, calibration then 10 mV supply ripple at 2 MHz
+Gyrelle receiver idle, port terminated: calibration and the running LO, then the same draw with 10 mV of supply ripple at 2 MHz
 
 .include $ROOT/circuits/gyrelle_rx.spice
 .include $ROOT/circuits/gyrelle_cal.spice
@@ -6,8 +6,8 @@ Gyrelle receiver idle, port terminated, calibration then 10 mV supply ripple at 
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.3u t_window=1u
-.param ripple=10m f_ripple=2e6
+.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=0.5u t_extra=0
+.param ripple=0 f_ripple=2e6
 
 .csparam t_release={t_release}
 .csparam t_lo={t_lo}
@@ -19,30 +19,40 @@ Gyrelle receiver idle, port terminated, calibration then 10 mV supply ripple at 
 rport_p rfp 0 50
 rport_n rfn 0 50
 
-.tran 100p {t_lo+t_settle+t_window} 0 2n
+.tran 100p {t_lo+t_settle+t_window+t_extra} 0 2n
 
 .control
 set num_threads=1
+save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done) v(xdut.strobe)
 
-* ngspice cuts trtol to 1 whenever an XSPICE device is present. The bridges of
-* the logic need no such accuracy, and it doubles the timepoints of the LO phase.
-set xtrtol=7
-save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
+* quiet run
 run
+let half = v(vdd)[0] / 2
 
-* offset at mid code, just before reset release
+* offset at mid code and the common mode, at the first strobe and once settled
+meas tran first_strobe when v(xdut.strobe)=$&half rise=1 td=$&t_release > /dev/null
+meas tran cal_done_at when v(cal_done)=$&half rise=1 > /dev/null
+let before_strobe = first_strobe - 5n
+let settled_at = cal_done_at - 10n
 let offset_i = v(outip) - v(outin)
 let offset_q = v(outqp) - v(outqn)
-let probe_at = t_release - 10n
-meas tran initial_i find offset_i at=$&probe_at > /dev/null
-meas tran initial_q find offset_q at=$&probe_at > /dev/null
+let common_i = (v(outip) + v(outin)) / 2
+let common_q = (v(outqp) + v(outqn)) / 2
+meas tran initial_i find offset_i at=$&before_strobe > /dev/null
+meas tran initial_q find offset_q at=$&before_strobe > /dev/null
+meas tran strobe_common_i find common_i at=$&before_strobe > /dev/null
+meas tran strobe_common_q find common_q at=$&before_strobe > /dev/null
+meas tran settled_common_i find common_i at=$&settled_at > /dev/null
+meas tran settled_common_q find common_q at=$&settled_at > /dev/null
 let initial_i_mv = abs(initial_i) * 1e3
 let initial_q_mv = abs(initial_q) * 1e3
+let strobe_common_i_mv = abs(strobe_common_i - settled_common_i) * 1e3
+let strobe_common_q_mv = abs(strobe_common_q - settled_common_q) * 1e3
 echo "initial_offset_mv = $&initial_i_mv"
 echo "initial_offset_mv = $&initial_q_mv"
+echo "strobe_common_mode_error_mv = $&strobe_common_i_mv"
+echo "strobe_common_mode_error_mv = $&strobe_common_q_mv"
 
-let half = v(vdd)[0] / 2
-meas tran cal_done_at when v(cal_done)=$&half rise=1 > /dev/null
 let calibration_time_us = (cal_done_at - t_release) * 1e6
 echo "calibration_time_us = $&calibration_time_us"
 let calibrated_margin_us = (t_lo - cal_done_at) * 1e6
@@ -50,7 +60,14 @@ echo "calibrated_margin_us = $&calibrated_margin_us"
 
 set wr_singlescale
 set wr_vecnames
-wrdata idle.dat v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn)
+wrdata idle_quiet.dat v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn)
+
+* the same draw with ripple, which starts with the LO, so the calibration is the same
+alterparam ripple=10m
+reset
+run
+wrdata idle_ripple.dat v(supply) v(outip) v(outin) v(outqp) v(outqn)
+
 echo "f_ripple $&f_ripple" > idle.params
 echo "window_start $&window_start" >> idle.params
 echo "window_stop $&window_stop" >> idle.params

@@ -18,9 +18,6 @@ rport_n rfn 0 50
 .control
 set num_threads=1
 
-* ngspice cuts trtol to 1 whenever an XSPICE device is present. The bridges of
-* the logic need no such accuracy, and it doubles the timepoints of the LO phase.
-set xtrtol=7
 save v(clk2x) v(xdut.xswitch.gi) v(xdut.xswitch.gib) v(xdut.xswitch.gq) v(xdut.xswitch.gqb)
 run
 meas tran clk2x_high max v(clk2x) from=5n to=300n > /dev/null

@@ -84,21 +84,28 @@ def fit_tones(time, value, start, stop, frequencies, degree=3, step=20e-12, resa
     lowest tone. An ideal source is fitted at the simulator's own time points
     (resampled=False), where interpolation would only add error.
     """
-    span = stop - start
-    for frequency in frequencies:
-        cycles = frequency * span
-        if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-            raise MeasurementError(f"{frequency:g} Hz does not fit a whole number of cycles in {span:g} s")
+    check_cycles(start, stop, frequencies)
     if resampled:
         grid, samples = resample(time, value, start, stop, step)
     else:
         resample(time, value, start, stop, step)
         inside = (time >= start) & (time < stop)
         grid, samples = time[inside], value[inside]
-        if len(grid) < 2 * len(frequencies) + degree + 2:
-            raise MeasurementError("too few time points in the window")
+    return least_squares(grid, samples, start, stop, frequencies, degree)
 
-    centred = 2 * (grid - start) / span - 1
+
+def check_cycles(start, stop, frequencies):
+    span = stop - start
+    for frequency in frequencies:
+        cycles = frequency * span
+        if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+            raise MeasurementError(f"{frequency:g} Hz does not fit a whole number of cycles in {span:g} s")
+
+
+def least_squares(grid, samples, start, stop, frequencies, degree):
+    if len(grid) < 2 * len(frequencies) + degree + 2:
+        raise MeasurementError("too few time points in the window")
+    centred = 2 * (grid - start) / (stop - start) - 1
     basis = [np.polynomial.legendre.legval(centred, np.eye(degree + 1)[order]) for order in range(degree + 1)]
     for frequency in frequencies:
         angle = 2 * np.pi * frequency * grid
@@ -108,6 +115,18 @@ def fit_tones(time, value, start, stop, frequencies, degree=3, step=20e-12, resa
     tones = coefficients[degree + 1:]
     amplitudes = np.array([complex(tones[2 * k], -tones[2 * k + 1]) for k in range(len(frequencies))])
     return amplitudes, coefficients[0]
+
+
+def fit_difference(first, second, start, stop, frequencies, degree=3, step=20e-12):
+    """Tones of second less first, two runs of one draw, on a common grid over [start, stop).
+
+    What the runs share (the coupling capacitors' tails, the LO residue) cancels, so a
+    small tone can be fitted over a single cycle.
+    """
+    check_cycles(start, stop, frequencies)
+    grid, before = resample(*first, start, stop, step)
+    _, after = resample(*second, start, stop, step)
+    return least_squares(grid, after - before, start, stop, frequencies, degree)
 
 
 def window_mean(time, value, start, stop):
@@ -150,9 +169,14 @@ def differential(table, plus, minus):
     return column(table, plus) - column(table, minus)
 
 
-def receiver(table, params):
+def window(params, name, delay):
+    return params[f"{name}_start"] + delay, params[f"{name}_stop"] + delay
+
+
+def receiver(tables, params, degree=3, delay=0.0):
+    table = tables["receiver"]
     time = column(table, "time")
-    start, stop = params["window_start"], params["window_stop"]
+    start, stop = window(params, "window", delay)
     offsets = [params["offset_in_band"], params["offset_out_of_band"]]
     source = differential(table, "v(src_p)", "v(src_n)") / 2
     outputs = {"i": differential(table, "v(outip)", "v(outin)"), "q": differential(table, "v(outqp)", "v(outqn)")}
@@ -160,7 +184,7 @@ def receiver(table, params):
     # incident tone amplitudes, fitted at RF
     rf = [params["f_lo"] + offset for offset in offsets]
     incident, _ = fit_tones(time, source, start, stop, rf, degree=0, resampled=False)
-    tones = {channel: fit_tones(time, value, start, stop, offsets)[0] for channel, value in outputs.items()}
+    tones = {channel: fit_tones(time, value, start, stop, offsets, degree)[0] for channel, value in outputs.items()}
 
     gains = {channel: db(abs(tones[channel][0]) / abs(incident[0])) for channel in tones}
     far_i = db(abs(tones["i"][1]) / abs(incident[1]))
@@ -176,7 +200,8 @@ def receiver(table, params):
     ]
 
 
-def blocker(table, params):
+def blocker(tables, params, degree=3, delay=0.0):
+    table = tables["blocker"]
     time = column(table, "time")
     offsets = [params["offset_in_band"], params["offset_blocker"]]
     source = differential(table, "v(src_p)", "v(src_n)") / 2
@@ -185,45 +210,103 @@ def blocker(table, params):
     # 30 times the tone, leaks into the tone's estimate on uneven time points.
     rf = [params["f_lo"] + offset for offset in offsets]
     gains = []
-    for window in ("alone", "blocked"):
-        start, stop = params[f"{window}_start"], params[f"{window}_stop"]
+    for name in ("alone", "blocked"):
+        start, stop = window(params, name, delay)
         incident, _ = fit_tones(time, source, start, stop, rf, degree=0, resampled=False)
-        tones, _ = fit_tones(time, output, start, stop, offsets)
+        tones, _ = fit_tones(time, output, start, stop, offsets, degree)
         gains.append(db(abs(tones[0]) / abs(incident[0])))
     return [("gain_alone_db", gains[0]), ("gain_blocked_db", gains[1]), ("gain_drop_db", gains[0] - gains[1])]
 
 
-def idle(table, params):
-    time = column(table, "time")
-    start, stop = params["window_start"], params["window_stop"]
+def idle(tables, params, degree=3, delay=0.0):
+    quiet, rippled = tables["idle_quiet"], tables["idle_ripple"]
+    start, stop = window(params, "window", delay)
     ripple_frequency = params["f_ripple"]
-    ripple, _ = fit_tones(time, column(table, "v(supply)"), start, stop, [ripple_frequency], degree=0, resampled=False)
+    supply, _ = fit_tones(column(rippled, "time"), column(rippled, "v(supply)"), start, stop, [ripple_frequency],
+                          degree=0, resampled=False)
     figures = []
-    for channel, plus, minus in (("i", "v(outip)", "v(outin)"), ("q", "v(outqp)", "v(outqn)")):
-        output = differential(table, plus, minus)
-        tone, _ = fit_tones(time, output, start, stop, [ripple_frequency], degree=3)
-        figures.append(("residual_offset_mv", abs(window_mean(time, output, start, stop)) * 1e3))
-        figures.append(("ripple_rejection_db", db(abs(ripple[0]) / abs(tone[0]))))
-    current = -column(table, "i(vsupply)")
-    power = window_mean(time, current * column(table, "v(vdd)"), start, stop)
+    for plus, minus in (("v(outip)", "v(outin)"), ("v(outqp)", "v(outqn)")):
+        before = (column(quiet, "time"), differential(quiet, plus, minus))
+        after = (column(rippled, "time"), differential(rippled, plus, minus))
+        tone, _ = fit_difference(before, after, start, stop, [ripple_frequency], degree)
+        figures.append(("residual_offset_mv", abs(window_mean(*before, start, stop)) * 1e3))
+        figures.append(("ripple_rejection_db", db(abs(supply[0]) / abs(tone[0]))))
+    current = -column(quiet, "i(vsupply)")
+    power = window_mean(column(quiet, "time"), current * column(quiet, "v(vdd)"), start, stop)
     if power <= 0:
         raise MeasurementError(f"supply power {power} W is not positive")
     figures.append(("power_mw", power * 1e3))
     return figures
 
 
-BENCHES = {"receiver": receiver, "blocker": blocker, "idle": idle}
+def path_ripple(tables, params, degree=3, delay=0.0):
+    """Ripple at the path nodes, the TIA outputs and vrf, in uV for 10 mV at the supply."""
+    quiet, rippled = tables["path_ripple_quiet"], tables["path_ripple_ripple"]
+    start, stop = window(params, "window", delay)
+    frequency = [params["f_ripple"]]
+    rippled_time = column(rippled, "time")
+    supply = max(abs(fit_tones(rippled_time, column(rippled, name), start, stop, frequency, degree=0,
+                               resampled=False)[0][0])
+                 for name in ("v(supply_lo)", "v(supply_bb)", "v(supply_bias)"))
+    if supply == 0:
+        raise MeasurementError("no supply carries ripple")
+
+    def tone(combine):
+        before = (column(quiet, "time"), combine(quiet))
+        after = (rippled_time, combine(rippled))
+        amplitude, _ = fit_difference(before, after, start, stop, frequency, degree)
+        return abs(amplitude[0]) * 10e-3 / supply * 1e6
+
+    figures = []
+    for channel, plus, minus in (("i", "bb_ip", "bb_in"), ("q", "bb_qp", "bb_qn")):
+        figures.append((f"path_common_{channel}_uv",
+                        tone(lambda table: (column(table, f"v({plus})") + column(table, f"v({minus})")) / 2)))
+        figures.append((f"path_differential_{channel}_uv", tone(lambda table: differential(table, f"v({plus})", f"v({minus})"))))
+    for channel, plus, minus in (("i", "outip", "outin"), ("q", "outqp", "outqn")):
+        figures.append((f"output_common_{channel}_uv",
+                        tone(lambda table: (column(table, f"v({plus})") + column(table, f"v({minus})")) / 2)))
+        figures.append((f"output_differential_{channel}_uv", tone(lambda table: differential(table, f"v({plus})", f"v({minus})"))))
+    figures.append(("vrf_uv", tone(lambda table: column(table, "v(vrf)"))))
+    return figures
+
+
+def refit(function, tables, params, degrees=(2, 4, 5), delay=0.2e-6):
+    """Each fitted figure again with other baseline orders and with the windows 0.2 us later.
+
+    Returns (figure, variant, value, change from the base fit). A later window needs a
+    run that was made longer by that much (t_extra in the decks).
+    """
+    base = function(tables, params)
+    variants = [(f"order {degree}", {"degree": degree}) for degree in degrees]
+    variants.append((f"{delay * 1e6:g} us later", {"delay": delay}))
+    rows = []
+    for label, arguments in variants:
+        for (name, value), (_, reference) in zip(function(tables, params, **arguments), base):
+            rows.append((name, label, value, value - reference))
+    return rows
+
+
+BENCHES = {"receiver": (receiver, ["receiver"]), "blocker": (blocker, ["blocker"]),
+           "idle": (idle, ["idle_quiet", "idle_ripple"]),
+           "path_ripple": (path_ripple, ["path_ripple_quiet", "path_ripple_ripple"])}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--refit", action="store_true",
+                        help="print every fitted figure again with other baseline orders and a later window")
     arguments = parser.parse_args(argv)
+    function, files = BENCHES[arguments.bench]
     try:
         params = read_params(os.path.join(arguments.dir, f"{arguments.bench}.params"))
-        table = read_table(os.path.join(arguments.dir, f"{arguments.bench}.dat"))
-        figures = BENCHES[arguments.bench](table, params)
+        tables = {name: read_table(os.path.join(arguments.dir, f"{name}.dat")) for name in files}
+        if arguments.refit:
+            for name, label, value, change in refit(function, tables, params):
+                print(f"{name:24s} {label:14s} {value:12.6g} {change:+12.4g}")
+            return 0
+        figures = function(tables, params)
     except (MeasurementError, KeyError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

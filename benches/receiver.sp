@@ -6,7 +6,7 @@ Gyrelle receiver at 450 MHz LO, tones at 2 and 40 MHz offset
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.3u t_window=1u
+.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_extra=0
 .param ripple=0 f_ripple=2e6
 .param offset_in_band=2e6 offset_out_of_band=40e6
 .param incident_in_band=5m incident_out_of_band=20m
@@ -26,14 +26,11 @@ vfar_n far_n 0 sin(0 {-incident_out_of_band} {f_lo+offset_out_of_band} {t_lo})
 rport_p src_p rfp 50
 rport_n src_n rfn 50
 
-.tran 100p {t_lo+t_settle+t_window} 0 2n
+.tran 100p {t_lo+t_settle+t_window+t_extra} 0 2n
 
 .control
 set num_threads=1
 
-* ngspice cuts trtol to 1 whenever an XSPICE device is present. The bridges of
-* the logic need no such accuracy, and it doubles the timepoints of the LO phase.
-set xtrtol=7
 save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
 run
 

@@ -18,13 +18,10 @@ xmg_n1 clk_gated clk_in gate_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 
 xmg_n2 gate_mid lo_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * complementary clocks
-* clk comes through an always-on transmission gate and clkb through an
-* inverter, both from clk_mid, so that the two clocks cross together. Note that
-* clkb must not be taken from clk. The extra inverter delay leaves the I outputs
-* high for that much less than the Q outputs, which turns the I switch windows
-* against the Q windows by about the same delay. The 7 um pmos of the first
-* inverter trims the clock duty cycle and so the I/Q spacing (about 1.5 degrees
-* per um at tt).
+* clk and clkb both come from clk_mid, through a pass gate and an inverter of
+* equal size, so they cross together and the I and Q windows stay aligned. The
+* 7 um pmos of the first inverter sets the clock duty cycle and so the I/Q
+* spacing (about 1.5 degrees per um at tt).
 xmc_n clk_mid clk_gated vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmc_p clk_mid clk_gated vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmcb_n clkb clk_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -129,7 +129,7 @@ def test_receiver_without_a_column_fails(tmp_path, capsys):
     table = measure.read_table(tmp_path / "receiver.dat")
     del table["v(outqn)"]
     with pytest.raises(measure.MeasurementError):
-        measure.receiver(table, measure.read_params(tmp_path / "receiver.params"))
+        measure.receiver({"receiver": table}, measure.read_params(tmp_path / "receiver.params"))
 
 
 # blocker
@@ -155,32 +155,106 @@ def test_blocker_gain_drop_keeps_its_sign(tmp_path, capsys, before, after):
 
 # idle
 
+def lo_residue(time, level=80e-6):
+    # what the running LO leaves at a baseband output: harmonics of the LO, about 80 uV rms
+    return level * (np.cos(2 * np.pi * F_LO * time + 0.2) + np.cos(2 * np.pi * 2 * F_LO * time + 1.1))
+
+
+def idle_case(tmp_path, offset_i, offset_q, ripple_i, ripple_q, window=(11.05e-6, 11.55e-6)):
+    """The quiet run and the rippled run of one draw, each on its own uneven time points."""
+    f_ripple, t_lo = 2e6, 10.85e-6
+    start, stop = window
+    quiet_time = uneven_time(t_lo, stop + 0.05e-6, seed=3)
+    ripple_time = uneven_time(t_lo, stop + 0.05e-6, seed=11)
+
+    def outputs(time, rippled):
+        # offset, the coupling capacitors' tail after the LO starts and the LO residue, shared by both runs
+        shared_i = offset_i + 2e-3 * np.exp(-(time - t_lo) / 0.55e-6) + lo_residue(time)
+        shared_q = offset_q - 1e-3 * np.exp(-(time - t_lo) / 0.55e-6) + lo_residue(time, 60e-6)
+        if rippled:
+            # the ripple response starts with the ripple, so it carries a start transient
+            phase = 2 * np.pi * f_ripple * (time - t_lo)
+            shared_i = shared_i + ripple_i * (np.sin(phase + 0.4) - np.sin(0.4) * np.exp(-(time - t_lo) / 0.55e-6))
+            shared_q = shared_q + ripple_q * (np.sin(phase - 1.0) - np.sin(-1.0) * np.exp(-(time - t_lo) / 0.55e-6))
+        return shared_i, shared_q
+
+    out_i, out_q = outputs(quiet_time, False)
+    write_bench(tmp_path, "idle_quiet", {}, {
+        "time": quiet_time, "v(vdd)": 1.795 * np.ones_like(quiet_time),
+        "i(vsupply)": -0.010 * np.ones_like(quiet_time),
+        "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
+        "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
+    out_i, out_q = outputs(ripple_time, True)
+    write_bench(tmp_path, "idle_ripple", {}, {
+        "time": ripple_time, "v(supply)": 1.8 + 0.01 * np.sin(2 * np.pi * f_ripple * (ripple_time - t_lo)),
+        "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
+        "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
+    params = {"f_ripple": f_ripple, "window_start": start, "window_stop": stop}
+    with open(tmp_path / "idle.params", "w") as handle:
+        for key, value in params.items():
+            handle.write(f"{key} {value!r}\n")
+    return t_lo
+
+
 @pytest.mark.parametrize("offset_i, offset_q", [(2e-3, -4e-3), (-4e-3, 2e-3)])
 def test_idle_offset_ripple_and_power(tmp_path, capsys, offset_i, offset_q):
-    time = uneven_time(5.9e-6, 7.5e-6)
-    f_ripple = 2e6
-    supply = 1.8 + 0.01 * np.sin(2 * np.pi * f_ripple * time)
-    ripple_i = 0.05e-3 * np.sin(2 * np.pi * f_ripple * time + 0.4)
-    ripple_q = 0.2e-3 * np.sin(2 * np.pi * f_ripple * time - 1.0)
-    out_i = offset_i + ripple_i + 1e-3 * np.exp(-(time - 5.9e-6) / 0.5e-6)
-    out_q = offset_q + ripple_q
-    columns = {
-        "time": time, "v(supply)": supply, "v(vdd)": supply - 0.005,
-        "i(vsupply)": -0.010 * np.ones_like(time),
-        "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
-        "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2,
-    }
-    params = {"f_ripple": f_ripple, "window_start": 6.5e-6, "window_stop": 7.5e-6}
-    write_bench(tmp_path, "idle", params, columns)
+    # 50 and 200 uV of ripple for 10 mV at the supply, under a tail and LO residue far larger
+    t_lo = idle_case(tmp_path, offset_i, offset_q, 0.05e-3, 0.2e-3)
     figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
-    tail = 1e-3 * 0.5e-6 / 1e-6 * (math.exp(-1.2) - math.exp(-3.2))
+    start, stop = 11.05e-6, 11.55e-6
+    tail = 2e-3 * 0.55e-6 / (stop - start) * (math.exp(-(start - t_lo) / 0.55e-6) - math.exp(-(stop - t_lo) / 0.55e-6))
     assert figures["residual_offset_mv"][0] == pytest.approx(abs(offset_i + tail) * 1e3, abs=0.01)
-    assert figures["residual_offset_mv"][1] == pytest.approx(abs(offset_q) * 1e3, abs=0.01)
-    assert figures["ripple_rejection_db"][0] == pytest.approx(46.02, abs=0.1)
-    assert figures["ripple_rejection_db"][1] == pytest.approx(33.98, abs=0.1)
+    assert figures["residual_offset_mv"][1] == pytest.approx(abs(offset_q - tail / 2) * 1e3, abs=0.01)
+    assert figures["ripple_rejection_db"][0] == pytest.approx(46.02, abs=0.05)
+    assert figures["ripple_rejection_db"][1] == pytest.approx(33.98, abs=0.05)
     assert figures["power_mw"][0] == pytest.approx(17.95, abs=0.01)
 
 
+def test_idle_shared_tail_and_residue_cancel(tmp_path, capsys):
+    # with almost no ripple response, what both runs carry must not read as ripple
+    idle_case(tmp_path, 1e-3, 1e-3, 1e-9, 1e-9)
+    figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
+    assert min(figures["ripple_rejection_db"]) > 100
+
+
+def test_idle_without_the_rippled_run_fails(tmp_path, capsys):
+    idle_case(tmp_path, 1e-3, 1e-3, 0.05e-3, 0.05e-3)
+    os.remove(tmp_path / "idle_ripple.dat")
+    assert measure.main(["idle", "--dir", str(tmp_path)]) == 1
+    assert "idle_ripple.dat" in capsys.readouterr().err
+
+
+# refits: a figure must not follow its baseline order or window
+
+def test_ripple_holds_with_the_baseline_order_and_a_later_window(tmp_path):
+    # 40 uV of ripple (48 dB) against 40 dB: a tenth of the margin is 0.8 dB
+    idle_case(tmp_path, 1e-3, -2e-3, 0.04e-3, 0.04e-3, window=(11.05e-6, 11.55e-6))
+    tables = {name: measure.read_table(tmp_path / f"{name}.dat") for name in ("idle_quiet", "idle_ripple")}
+    params = measure.read_params(tmp_path / "idle.params")
+    changes = [change for name, _, _, change in measure.refit(measure.idle, tables, params, delay=0.0)
+               if name == "ripple_rejection_db"]
+    assert len(changes) == 8
+    assert max(abs(change) for change in changes) < 0.1
+
+
+def test_receiver_holds_with_the_baseline_order_and_a_later_window(tmp_path):
+    receiver_case(tmp_path, gain_i=13.0, gain_q=12.5, lead_deg=90.5, far_gain=0.4)
+    table = measure.read_table(tmp_path / "receiver.dat")
+    # the coupling capacitors' tail and the LO residue on every output
+    time = table["time"]
+    for name, sign in (("v(outip)", 1), ("v(outin)", -1), ("v(outqp)", 1), ("v(outqn)", -1)):
+        table[name] = table[name] + sign * 1e-3 * np.exp(-(time - 5.9e-6) / 0.55e-6) + lo_residue(time)
+    params = measure.read_params(tmp_path / "receiver.params")
+    params["window_start"], params["window_stop"] = 6.1e-6, 7.1e-6
+    changes = {}
+    for name, _, _, change in measure.refit(measure.receiver, {"receiver": table}, params):
+        changes[name] = max(changes.get(name, 0), abs(change))
+    # a tenth of the margins of this case: gain 22.3 against 20 dB, rejection 30.2 against 20,
+    # image rejection 41 against 30 (stretch), and the I/Q error printed at 0.01 degree
+    assert changes["gain_db"] < 0.23
+    assert changes["rejection_40mhz_db"] < 1.0
+    assert changes["image_rejection_db"] < 1.1
+    assert changes["iq_phase_error_deg"] < 0.05
 # broken inputs
 
 def test_garbled_and_missing_inputs_fail(tmp_path, capsys):
@@ -200,3 +274,26 @@ def test_missing_parameter_fails(tmp_path, capsys):
     (tmp_path / "receiver.params").write_text("\n".join(line for line in lines if not line.startswith("f_lo")))
     assert measure.main(["receiver", "--dir", str(tmp_path)]) == 1
     assert "f_lo" in capsys.readouterr().err
+
+
+def test_blocker_drop_holds_with_the_baseline_order_and_a_later_window(tmp_path):
+    time = uneven_time(5.9e-6, 9.0e-6)
+    incident = 0.005
+    rf_blocker = np.where(time < 7.5e-6, 0.0, 0.316 * np.sin(2 * np.pi * (F_LO + FAR) * time + 0.7))
+    source = incident * np.sin(2 * np.pi * (F_LO + IN_BAND) * time) + rf_blocker
+    gain = np.where(time < 7.5e-6, 13.0, 12.9)
+    blocker = np.where(time < 7.5e-6, 0.0, 0.3 * np.sin(2 * np.pi * FAR * time))
+    output = (gain * incident * np.sin(2 * np.pi * IN_BAND * time) + blocker
+              + 1e-3 * np.exp(-(time - 5.9e-6) / 0.55e-6) + lo_residue(time))
+    columns = {"time": time, "v(src_p)": source, "v(src_n)": -source,
+               "v(outip)": 0.6 + output / 2, "v(outin)": 0.6 - output / 2}
+    params = {"f_lo": F_LO, "offset_in_band": IN_BAND, "offset_blocker": FAR, "alone_start": 6.1e-6,
+              "alone_stop": 7.1e-6, "blocked_start": 7.7e-6, "blocked_stop": 8.7e-6}
+    write_bench(tmp_path, "blocker", params, columns)
+    changes = [abs(change) for name, _, _, change in
+               measure.refit(measure.blocker, {"blocker": measure.read_table(tmp_path / "blocker.dat")},
+                             measure.read_params(tmp_path / "blocker.params"))
+               if name == "gain_drop_db"]
+    # a drop of 0.07 dB against 1 dB: a tenth of the margin is 0.09 dB
+    assert len(changes) == 4
+    assert max(changes) < 0.09
