@@ -1,10 +1,10 @@
-* Gyrelle bias: vrf, the reference current, and the TIA and DAC bias lines
+* Gyrelle bias: vrf, the TIA tail line, and the bandgap reference of the DACs
 
 .subckt gyrelle_bias rst_n vrf vbt vbd vbc vdd vss
 xcore rst_n vrf vbt vbd vbc vr vr vdd vss gyrelle_bias_core
 .ends gyrelle_bias
 
-* The reference loop is closed outside the core (vsense to vr) so that a
+* The tail reference loop is closed outside the core (vsense to vr) so that a
 * testbench can break it.
 .subckt gyrelle_bias_core rst_n vrf vbt vbd vbc vr vsense vdd vss
 * vrf divider, 2/9 of vdd
@@ -62,8 +62,10 @@ xlb o1 o1b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 
 * dominant pole
 xcc1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
 
-* reference current vrf / Rref, with Rref 20 segments of the TIA resistors
-* wide mirrors, so the replica tail stays saturated at ss_cold
+* tail reference current vdref / Rref
+* Rref keeps its 20 segments of the first TIA resistor, so the tail current
+* follows vdd and the corners exactly as before. The DAC has its own reference.
+* Wide mirrors, so the replica tail stays saturated at ss_cold.
 x2 vbp o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xref vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -111,19 +113,119 @@ xbt vbtd vbtd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 
 xrbt vbtd vbt vss sky130_fd_pr__res_high_po_0p35 l=215
 xbypass3 vbtd rst_b vbt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DAC unit and cascode bias
-xpn vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-xdn vbd vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 65 DAC units on a quarter of Iref, so a unit carries Iref / 260
-xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=65 mult=65
-xcn vbc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DAC reference
+xbandgap vbg bg_gate bg_gate vdd vss gyrelle_bandgap
+xdacref vbg vbd vbc dac_vr dac_vr vdd vss gyrelle_dac_reference
 
 * Decoupling to vdd. A bias line that moves against vdd at 2 MHz turns
-* supply ripple into current, through the DAC cascode source capacitance into
-* a summing node, or into the TIA tails.
-xdecd vbd vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-xdecc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* supply ripple into current in the TIA tails.
 xdect vbt vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 .ends gyrelle_bias_core
+
+* Current-mode bandgap. Each branch carries VBE / R2 + VT ln(8) / R1, and R3
+* turns that into vbg, so vbg is a resistor ratio times a bandgap voltage.
+* The loop is closed outside (drive to gate) so that a testbench can break it.
+.subckt gyrelle_bandgap vbg drive gate vdd vss
+* pnp, one unit against eight
+xq1 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8 vss vss eq8 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8
+
+* resistors, lengths in 20 um units of res_high_po_0p69
+* R2 over R1 sets the temperature slope. vbg stays within 1% from -40 to
+* 85 C, and within 0.7% over the three corners.
+* R2b is one unit shorter than R2a: with the pnps off both branches are
+* plain resistors and the amplifier would see no error at any current, so
+* the shorter R2b tilts it towards more current until the pnps conduct.
+xr1 eb eq8 vss sky130_fd_pr__res_high_po_0p69 l=60
+xr2a ea vss vss sky130_fd_pr__res_high_po_0p69 l=680
+xr2b eb vss vss sky130_fd_pr__res_high_po_0p69 l=660
+xr3 vbg vss vss sky130_fd_pr__res_high_po_0p69 l=200
+
+* branch sources, lvt: a standard pfet needs about 1.3 V of VSG at ss_cold
+xm1 ea gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm2 eb gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3 vbg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* amplifier, nmos pair since ea reaches 0.82 V at ss_cold
+* eb on the mirror side, so a higher eb raises the gate line.
+xna drive ea atail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb amir eb atail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa drive amir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb amir amir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrtail atail vss vss sky130_fd_pr__res_high_po_0p35 l=60
+
+* dominant pole, to vdd so the branch sources keep their VSG under ripple
+xcc gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* output filter
+xcout vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+
+* start-up, pulls the gate line down until ea rises
+xsense su ea vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsuload su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick gate su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gyrelle_bandgap
+
+* DAC reference current vbg / Rref, mirrored to the DAC unit and cascode lines.
+* The loop is closed outside (vsense to vr) so that a testbench can break it.
+.subckt gyrelle_dac_reference vbg vbd vbc vr vsense vdd vss
+* amplifier, pmos pair for the 0.4 V input, as in the tail reference
+xrtail1 vdd ntail vss sky130_fd_pr__res_high_po_0p35 l=43
+xrtail2 ntail ota vss sky130_fd_pr__res_high_po_0p35 l=43
+xctail ntail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+xpa o1b vbg ota ota sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb o1 vsense ota ota sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla o1b o1b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlb o1 o1b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcc1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
+
+* reference current, x2 in four fingers of x2d's width
+x2 vbp o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
+xpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xref vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Rref, 20 segments of res_high_po_2p85 at about 2 kohm. The TIA's Rf must be
+* ten of these same segments, so the step is 2 vbg (10 / 20) / 260 at the
+* differential output and follows neither the resistor corner nor vdd.
+xrref0 vr rr1 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref1 rr1 rr2 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref2 rr2 rr3 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref3 rr3 rr4 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref4 rr4 rr5 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref5 rr5 rr6 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref6 rr6 rr7 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref7 rr7 rr8 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref8 rr8 rr9 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref9 rr9 rr10 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref10 rr10 rr11 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref11 rr11 rr12 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref12 rr12 rr13 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref13 rr13 rr14 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref14 rr14 rr15 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref15 rr15 rr16 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref16 rr16 rr17 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref17 rr17 rr18 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref18 rr18 rr19 vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref19 rr19 vss vss sky130_fd_pr__res_high_po_2p85 l=16.3
+
+* DAC unit and cascode bias
+* x2d copies one finger of x2. Its drain sits within 40 mV of x2's at
+* every corner, since xdd and xpd have nearly the same VSG. A pmos mirror and
+* an nmos mirror here lost 1.5% of the step at ss_cold to drain voltage.
+* Its gate is filtered from o1, which carries about 0.05 mV of the supply
+* ripple at 2 MHz. Outside the loop, the filter costs no phase margin.
+xrcopy o1 o1f vss sky130_fd_pr__res_high_po_0p35 l=215
+xccopy o1f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+x2d vbd o1f vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 65 DAC units on a quarter of Iref, so a unit carries Iref / 260
+xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=65 mult=65
+* x2c sets the cascode line where the mirrors of the first cut put it
+x2c vbc o1f vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=6 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Decoupling to vdd. A line that moves against vdd at 2 MHz turns supply
+* ripple into current, through the cascode source capacitance into a summing
+* node.
+xdecd vbd vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+xdecc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+.ends gyrelle_dac_reference
