@@ -53,7 +53,7 @@ cload_qn outqn 0 1p
 
 .control
 set num_threads=1
-save i(vprobe_bias) i(vprobe_tia_i) i(vprobe_tia_q) i(vprobe_divider)
+save i(vprobe_bias) i(vprobe_tia_i) i(vprobe_tia_q) i(vprobe_divider) v(xbias.xcore.vbg)
 
 * from 0 V with every node at 0 V
 run
@@ -61,6 +61,7 @@ meas tran ramp_bias avg i(vprobe_bias) from=$&t_probe_start to=$&t_probe > /dev/
 meas tran ramp_tia_i avg i(vprobe_tia_i) from=$&t_probe_start to=$&t_probe > /dev/null
 meas tran ramp_tia_q avg i(vprobe_tia_q) from=$&t_probe_start to=$&t_probe > /dev/null
 meas tran ramp_divider avg i(vprobe_divider) from=$&t_probe_start to=$&t_probe > /dev/null
+meas tran ramp_bandgap avg v(xbias.xcore.vbg) from=$&t_probe_start to=$&t_probe > /dev/null
 
 * the same deck from its operating point at full supply
 alterparam start_level=1
@@ -70,11 +71,14 @@ meas tran op_bias avg i(vprobe_bias) from=2.1u to=2.2u > /dev/null
 meas tran op_tia_i avg i(vprobe_tia_i) from=2.1u to=2.2u > /dev/null
 meas tran op_tia_q avg i(vprobe_tia_q) from=2.1u to=2.2u > /dev/null
 meas tran op_divider avg i(vprobe_divider) from=2.1u to=2.2u > /dev/null
+meas tran op_bandgap avg v(xbias.xcore.vbg) from=2.1u to=2.2u > /dev/null
 
 let ratio_bias = tran1.ramp_bias / op_bias
 let ratio_tia_i = tran1.ramp_tia_i / op_tia_i
 let ratio_tia_q = tran1.ramp_tia_q / op_tia_q
 let ratio_divider = tran1.ramp_divider / op_divider
+* vbg across its own resistor, so its ratio is the bandgap's branch current ratio
+let ratio_bandgap = tran1.ramp_bandgap / op_bandgap
 let bias_ua = op_bias * 1e6
 let tia_i_ua = op_tia_i * 1e6
 let tia_q_ua = op_tia_q * 1e6
@@ -87,6 +91,8 @@ echo "current_ratio = $&ratio_bias"
 echo "current_ratio = $&ratio_tia_i"
 echo "current_ratio = $&ratio_tia_q"
 echo "current_ratio = $&ratio_divider"
+echo "current_ratio = $&ratio_bandgap"
+echo "bandgap_v = $&op_bandgap"
 .endc
 
 .end
