@@ -91,8 +91,10 @@ xrref18 rr18 rr19 vss sky130_fd_pr__res_high_po_1p41 l=7.48
 xrref19 rr19 vss vss sky130_fd_pr__res_high_po_1p41 l=7.48
 
 * start-up, pulls vbp down until the replica conducts
+* The loads are 10 um long. At 0.42/20 the pfet model bin has a negative
+* pclm at ss_cold.
 xsense su vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsuload su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsuload su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica half, TIA devices at 1/40 width and current
@@ -162,7 +164,7 @@ xcout vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * start-up, pulls the gate line down until ea rises
 xsense su ea vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsuload su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsuload su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick gate su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gyrelle_bandgap
 
@@ -218,10 +220,11 @@ xrcopy o1 o1f vss sky130_fd_pr__res_high_po_0p35 l=215
 xccopy o1f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 x2d vbd o1f vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 65 DAC units on a quarter of Iref, so a unit carries Iref / 260
-xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=65 mult=65
-* x2c sets the cascode line where the mirrors of the first cut put it
+xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=65 mult=65
+* x2c holds the cascode line near 0.2 V at ss_cold. With the line at 0.08 V
+* the supply ripple through the cascodes doubled there.
 x2c vbc o1f vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=6 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xcd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Decoupling to vdd. A line that moves against vdd at 2 MHz turns supply
 * ripple into current, through the cascode source capacitance into a summing
