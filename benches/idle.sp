@@ -1,4 +1,4 @@
-Gyrelle receiver idle, port terminated: calibration and the running LO, then the same draw with 10 mV of supply ripple at 2 MHz
+Gyrelle receiver idle, port terminated: calibration, then the LO running with 10 mV of supply ripple at 2 MHz
 
 .include $ROOT/circuits/gyrelle_rx.spice
 .include $ROOT/circuits/gyrelle_cal.spice
@@ -7,7 +7,7 @@ Gyrelle receiver idle, port terminated: calibration and the running LO, then the
 .option klu
 
 .param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=0.5u t_extra=0
-.param ripple=0 f_ripple=2e6
+.param ripple=10m f_ripple=2e6
 
 .csparam t_release={t_release}
 .csparam t_lo={t_lo}
@@ -25,7 +25,6 @@ rport_n rfn 0 50
 set num_threads=1
 save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done) v(xdut.strobe)
 
-* quiet run
 run
 let half = v(vdd)[0] / 2
 
@@ -60,14 +59,7 @@ echo "calibrated_margin_us = $&calibrated_margin_us"
 
 set wr_singlescale
 set wr_vecnames
-wrdata idle_quiet.dat v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn)
-
-* the same draw with ripple, which starts with the LO, so the calibration is the same
-alterparam ripple=10m
-reset
-run
-wrdata idle_ripple.dat v(supply) v(outip) v(outin) v(outqp) v(outqn)
-
+wrdata idle.dat v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn)
 echo "f_ripple $&f_ripple" > idle.params
 echo "window_start $&window_start" >> idle.params
 echo "window_stop $&window_stop" >> idle.params

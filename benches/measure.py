@@ -219,7 +219,7 @@ def blocker(tables, params, degree=3, delay=0.0):
 
 
 def idle(tables, params, degree=3, delay=0.0):
-    quiet, rippled = tables["idle_quiet"], tables["idle_ripple"]
+    quiet, rippled = tables["quiet/idle"], tables["ripple/idle"]
     start, stop = window(params, "window", delay)
     ripple_frequency = params["f_ripple"]
     supply, _ = fit_tones(column(rippled, "time"), column(rippled, "v(supply)"), start, stop, [ripple_frequency],
@@ -286,9 +286,11 @@ def refit(function, tables, params, degrees=(2, 4, 5), delay=0.2e-6):
     return rows
 
 
-BENCHES = {"receiver": (receiver, ["receiver"]), "blocker": (blocker, ["blocker"]),
-           "idle": (idle, ["idle_quiet", "idle_ripple"]),
-           "path_ripple": (path_ripple, ["path_ripple_quiet", "path_ripple_ripple"])}
+# each bench's figures, the tables it reads and its parameter file, in the run's folder
+BENCHES = {"receiver": (receiver, ["receiver"], "receiver"),
+           "blocker": (blocker, ["blocker"], "blocker"),
+           "idle": (idle, ["quiet/idle", "ripple/idle"], "quiet/idle"),
+           "path_ripple": (path_ripple, ["path_ripple_quiet", "path_ripple_ripple"], "path_ripple")}
 
 
 def main(argv=None):
@@ -298,9 +300,9 @@ def main(argv=None):
     parser.add_argument("--refit", action="store_true",
                         help="print every fitted figure again with other baseline orders and a later window")
     arguments = parser.parse_args(argv)
-    function, files = BENCHES[arguments.bench]
+    function, files, parameter_file = BENCHES[arguments.bench]
     try:
-        params = read_params(os.path.join(arguments.dir, f"{arguments.bench}.params"))
+        params = read_params(os.path.join(arguments.dir, f"{parameter_file}.params"))
         tables = {name: read_table(os.path.join(arguments.dir, f"{name}.dat")) for name in files}
         if arguments.refit:
             for name, label, value, change in refit(function, tables, params):

@@ -179,18 +179,20 @@ def idle_case(tmp_path, offset_i, offset_q, ripple_i, ripple_q, window=(11.05e-6
         return shared_i, shared_q
 
     out_i, out_q = outputs(quiet_time, False)
-    write_bench(tmp_path, "idle_quiet", {}, {
+    (tmp_path / "quiet").mkdir(exist_ok=True)
+    (tmp_path / "ripple").mkdir(exist_ok=True)
+    write_bench(tmp_path / "quiet", "idle", {}, {
         "time": quiet_time, "v(vdd)": 1.795 * np.ones_like(quiet_time),
         "i(vsupply)": -0.010 * np.ones_like(quiet_time),
         "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
         "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
     out_i, out_q = outputs(ripple_time, True)
-    write_bench(tmp_path, "idle_ripple", {}, {
+    write_bench(tmp_path / "ripple", "idle", {}, {
         "time": ripple_time, "v(supply)": 1.8 + 0.01 * np.sin(2 * np.pi * f_ripple * (ripple_time - t_lo)),
         "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
         "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
     params = {"f_ripple": f_ripple, "window_start": start, "window_stop": stop}
-    with open(tmp_path / "idle.params", "w") as handle:
+    with open(tmp_path / "quiet" / "idle.params", "w") as handle:
         for key, value in params.items():
             handle.write(f"{key} {value!r}\n")
     return t_lo
@@ -219,9 +221,9 @@ def test_idle_shared_tail_and_residue_cancel(tmp_path, capsys):
 
 def test_idle_without_the_rippled_run_fails(tmp_path, capsys):
     idle_case(tmp_path, 1e-3, 1e-3, 0.05e-3, 0.05e-3)
-    os.remove(tmp_path / "idle_ripple.dat")
+    os.remove(tmp_path / "ripple" / "idle.dat")
     assert measure.main(["idle", "--dir", str(tmp_path)]) == 1
-    assert "idle_ripple.dat" in capsys.readouterr().err
+    assert "ripple/idle.dat" in capsys.readouterr().err
 
 
 # refits: a figure must not follow its baseline order or window
@@ -229,8 +231,8 @@ def test_idle_without_the_rippled_run_fails(tmp_path, capsys):
 def test_ripple_holds_with_the_baseline_order_and_a_later_window(tmp_path):
     # 40 uV of ripple (48 dB) against 40 dB: a tenth of the margin is 0.8 dB
     idle_case(tmp_path, 1e-3, -2e-3, 0.04e-3, 0.04e-3, window=(11.05e-6, 11.55e-6))
-    tables = {name: measure.read_table(tmp_path / f"{name}.dat") for name in ("idle_quiet", "idle_ripple")}
-    params = measure.read_params(tmp_path / "idle.params")
+    tables = {name: measure.read_table(tmp_path / f"{name}.dat") for name in ("quiet/idle", "ripple/idle")}
+    params = measure.read_params(tmp_path / "quiet" / "idle.params")
     changes = [change for name, _, _, change in measure.refit(measure.idle, tables, params, delay=0.0)
                if name == "ripple_rejection_db"]
     assert len(changes) == 8
