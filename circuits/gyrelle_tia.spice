@@ -21,36 +21,38 @@ xnn outn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=2 nf=12 ad=43.5 as=50.75
 
 * Input coupling and feedback, apart from the amplifier so that a testbench
 * can break the loops at the gates. Rf is ten segments of Rin, so the gain
-* holds over corners and temperature.
+* holds over corners and temperature. The 2p85 segments have four times the
+* area of a 1p41 segment of the same value, which halves the Rf to Rin
+* mismatch between the halves.
 .subckt gyrelle_tia_network inp inn outp outn sump sumn vss
 * positive side
-xrinp inp cp vss sky130_fd_pr__res_high_po_1p41 l=7.48
+xrinp inp cp vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xccp cp sump sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=138
-xrfp0 outp fp1 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp1 fp1 fp2 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp2 fp2 fp3 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp3 fp3 fp4 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp4 fp4 fp5 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp5 fp5 fp6 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp6 fp6 fp7 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp7 fp7 fp8 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp8 fp8 fp9 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfp9 fp9 sump vss sky130_fd_pr__res_high_po_1p41 l=7.48
+xrfp0 outp fp1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp1 fp1 fp2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp2 fp2 fp3 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp3 fp3 fp4 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp4 fp4 fp5 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp5 fp5 fp6 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp6 fp6 fp7 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp7 fp7 fp8 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp8 fp8 fp9 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfp9 fp9 sump vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xcfp outp sump sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * negative side
-xrinn inn cn vss sky130_fd_pr__res_high_po_1p41 l=7.48
+xrinn inn cn vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xccn cn sumn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=138
-xrfn0 outn fn1 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn1 fn1 fn2 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn2 fn2 fn3 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn3 fn3 fn4 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn4 fn4 fn5 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn5 fn5 fn6 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn6 fn6 fn7 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn7 fn7 fn8 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn8 fn8 fn9 vss sky130_fd_pr__res_high_po_1p41 l=7.48
-xrfn9 fn9 sumn vss sky130_fd_pr__res_high_po_1p41 l=7.48
+xrfn0 outn fn1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn1 fn1 fn2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn2 fn2 fn3 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn3 fn3 fn4 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn4 fn4 fn5 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn5 fn5 fn6 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn6 fn6 fn7 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn7 fn7 fn8 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn8 fn8 fn9 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrfn9 fn9 sumn vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xcfn outn sumn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * output wire loads, about 300 um of met2 at 0.1 fF/um to the comparator and next stage
