@@ -1,4 +1,4 @@
-Gyrelle TIA differential, common-mode and reference loop gains
+Gyrelle TIA differential, common-mode feedback and self-bias loop gains
 
 .include $ROOT/circuits/gyrelle_tia.spice
 .include $ROOT/circuits/gyrelle_offset_dac.spice
@@ -8,10 +8,7 @@ Gyrelle TIA differential, common-mode and reference loop gains
 vsup vdd 0 {vdd}
 vrst rst_n 0 {vdd}
 
-* bias, reference loop broken at its amplifier input (Tian's probe)
-xbias rst_n vrf vbt vbd vbc vr vsense vdd 0 gyrelle_bias_core
-vprobe_ref vsense vr dc 0 ac 0
-iprobe_ref 0 vr dc 0 ac 0
+xbias rst_n vrf vbt vbd vbc vdd 0 gyrelle_bias
 
 * DAC code 32
 vcode5 d5 0 {vdd}
@@ -21,7 +18,9 @@ vcode2 d2 0 0
 vcode1 d1 0 0
 vcode0 d0 0 0
 
-* I channel, loops broken between the summing nodes and the amplifier gates
+* I channel, broken between the summing nodes and the amplifier gates, and
+* between the common-mode amplifier and the tail gate. The common-mode
+* feedback senses the gate side of the first break, as in the cell.
 rsrc_ip vrf bb_ip 100
 rsrc_in vrf bb_in 100
 cpath_ip bb_ip 0 125p
@@ -31,7 +30,10 @@ vprobe_ip gate_ip sum_ip dc 0 ac 0
 vprobe_in gate_in sum_in dc 0 ac 0
 iprobe_ip 0 sum_ip dc 0 ac 0
 iprobe_in 0 sum_in dc 0 ac 0
-xamp_i gate_ip gate_in out_ip out_in vbt vdd 0 gyrelle_tia_amp
+xamp_i gate_ip gate_in out_ip out_in tail_gate_i vdd 0 gyrelle_tia_amp
+xcmfb_i gate_ip gate_in cm_out_i vbt vdd 0 gyrelle_tia_cmfb
+vprobe_ic tail_gate_i cm_out_i dc 0 ac 0
+iprobe_ic 0 cm_out_i dc 0 ac 0
 xdac_i d5 d4 d3 d2 d1 d0 sum_ip sum_in vbd vbc vdd 0 gyrelle_offset_dac
 cload_ip out_ip 0 1p
 cload_in out_in 0 1p
@@ -48,7 +50,10 @@ vprobe_qp gate_qp sum_qp dc 0 ac 0
 vprobe_qn gate_qn sum_qn dc 0 ac 0
 iprobe_qp 0 sum_qp dc 0 ac 0
 iprobe_qn 0 sum_qn dc 0 ac 0
-xamp_q gate_qp gate_qn out_qp out_qn vbt vdd 0 gyrelle_tia_amp
+xamp_q gate_qp gate_qn out_qp out_qn tail_gate_q vdd 0 gyrelle_tia_amp
+xcmfb_q gate_qp gate_qn cm_out_q vbt vdd 0 gyrelle_tia_cmfb
+vprobe_qc tail_gate_q cm_out_q dc 0 ac 0
+iprobe_qc 0 cm_out_q dc 0 ac 0
 xdac_q d5 d4 d3 d2 d1 d0 sum_qp sum_qn vbd vbc vdd 0 gyrelle_offset_dac
 cload_qp out_qp 0 1p
 cload_qn out_qn 0 1p
@@ -60,157 +65,117 @@ set num_threads=1
 op
 
 * Each loop takes a voltage-injection run and a current-injection run at
-* the probe, with x the summing side and y the gate side. With tv = v(x)/v(y)
-* and ti = i(x into the network)/i(into the gate), the loop gain is
-* T = -(tv ti + 1)/(2 + ti - tv).
+* its probe, with x the driving side and y the driven side. With
+* tv = v(x)/v(y) and ti = i(x into the driving side)/i(into the driven side),
+* the loop gain is T = -(tv ti + 1)/(2 + ti - tv). The margin is read at the
+* highest unity crossing, and a loop that never reaches unity gain reads 0.
 
-* I channel, differential loop
-alter @vprobe_ip[acmag] = 1
-alter @vprobe_in[acmag] = 1
-alter @vprobe_in[acphase] = 180
-ac dec 20 1k 10g
-let tv = (v(sum_ip) - v(sum_in))/(v(gate_ip) - v(gate_in))
-set vplot = $curplot
-alter @vprobe_ip[acmag] = 0
-alter @vprobe_in[acmag] = 0
-alter @vprobe_in[acphase] = 0
-alter @iprobe_ip[acmag] = 1
-alter @iprobe_in[acmag] = 1
-alter @iprobe_in[acphase] = 180
-ac dec 20 1k 10g
-let ia = -(i(vprobe_ip) - i(vprobe_in))
-let ti = (2 - ia)/ia
-let tv = {$vplot}.tv
-let t_i_dm = -(tv*ti + 1)/(2 + ti - tv)
-alter @iprobe_ip[acmag] = 0
-alter @iprobe_in[acmag] = 0
-alter @iprobe_in[acphase] = 0
-let tdb = db(t_i_dm)
-let tph = 180/pi*cph(t_i_dm)
-let k = length(tdb) - 1
-while tdb[k] < 0
-  let k = k - 1
+foreach ch i q
+
+  * differential loop at the gates
+  alter @vprobe_{$ch}p[acmag] = 1
+  alter @vprobe_{$ch}n[acmag] = 1
+  alter @vprobe_{$ch}n[acphase] = 180
+  ac dec 20 1k 10g
+  let tv = (v(sum_{$ch}p) - v(sum_{$ch}n))/(v(gate_{$ch}p) - v(gate_{$ch}n))
+  set vplot = $curplot
+  alter @vprobe_{$ch}p[acmag] = 0
+  alter @vprobe_{$ch}n[acmag] = 0
+  alter @vprobe_{$ch}n[acphase] = 0
+  alter @iprobe_{$ch}p[acmag] = 1
+  alter @iprobe_{$ch}n[acmag] = 1
+  alter @iprobe_{$ch}n[acphase] = 180
+  ac dec 20 1k 10g
+  let ia = -(i(vprobe_{$ch}p) - i(vprobe_{$ch}n))
+  let ti = (2 - ia)/ia
+  let tv = {$vplot}.tv
+  let t = -(tv*ti + 1)/(2 + ti - tv)
+  alter @iprobe_{$ch}p[acmag] = 0
+  alter @iprobe_{$ch}n[acmag] = 0
+  alter @iprobe_{$ch}n[acphase] = 0
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let k = length(tdb) - 1
+  while tdb[k] < 0 and k > 0
+    let k = k - 1
+  end
+  let frac = -tdb[k]/(tdb[k+1] - tdb[k])
+  let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
+  if tdb[k] < 0
+    let margin = 0
+  end
+  let gain = tdb[0]
+  set pm_dm_{$ch} = "$&margin"
+  set gain_dm_{$ch} = "$&gain"
+
+  * self-bias common-mode loop at the gates, with the feedback closed
+  alter @vprobe_{$ch}p[acmag] = 1
+  alter @vprobe_{$ch}n[acmag] = 1
+  ac dec 20 1k 10g
+  let tv = (v(sum_{$ch}p) + v(sum_{$ch}n))/(v(gate_{$ch}p) + v(gate_{$ch}n))
+  set vplot = $curplot
+  alter @vprobe_{$ch}p[acmag] = 0
+  alter @vprobe_{$ch}n[acmag] = 0
+  alter @iprobe_{$ch}p[acmag] = 1
+  alter @iprobe_{$ch}n[acmag] = 1
+  ac dec 20 1k 10g
+  let ia = -(i(vprobe_{$ch}p) + i(vprobe_{$ch}n))
+  let ti = (2 - ia)/ia
+  let tv = {$vplot}.tv
+  let t = -(tv*ti + 1)/(2 + ti - tv)
+  alter @iprobe_{$ch}p[acmag] = 0
+  alter @iprobe_{$ch}n[acmag] = 0
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let k = length(tdb) - 1
+  while tdb[k] < 0 and k > 0
+    let k = k - 1
+  end
+  let frac = -tdb[k]/(tdb[k+1] - tdb[k])
+  let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
+  if tdb[k] < 0
+    let margin = 0
+  end
+  set pm_sb_{$ch} = "$&margin"
+
+  * common-mode feedback loop at the tail gate, with the self-bias closed
+  alter @vprobe_{$ch}c[acmag] = 1
+  ac dec 20 1k 10g
+  let tv = v(cm_out_{$ch})/v(tail_gate_{$ch})
+  set vplot = $curplot
+  alter @vprobe_{$ch}c[acmag] = 0
+  alter @iprobe_{$ch}c[acmag] = 1
+  ac dec 20 1k 10g
+  let ia = -i(vprobe_{$ch}c)
+  let ti = (1 - ia)/ia
+  let tv = {$vplot}.tv
+  let t = -(tv*ti + 1)/(2 + ti - tv)
+  alter @iprobe_{$ch}c[acmag] = 0
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let k = length(tdb) - 1
+  while tdb[k] < 0 and k > 0
+    let k = k - 1
+  end
+  let frac = -tdb[k]/(tdb[k+1] - tdb[k])
+  let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
+  if tdb[k] < 0
+    let margin = 0
+  end
+  let gain = tdb[0]
+  set pm_cm_{$ch} = "$&margin"
+  set gain_cm_{$ch} = "$&gain"
 end
-let frac = -tdb[k]/(tdb[k+1] - tdb[k])
-let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
-set pm_i_dm = "$&margin"
 
-* I channel, common-mode loop
-alter @vprobe_ip[acmag] = 1
-alter @vprobe_in[acmag] = 1
-ac dec 20 1k 10g
-let tv = (v(sum_ip) + v(sum_in))/(v(gate_ip) + v(gate_in))
-set vplot = $curplot
-alter @vprobe_ip[acmag] = 0
-alter @vprobe_in[acmag] = 0
-alter @vprobe_in[acphase] = 0
-alter @iprobe_ip[acmag] = 1
-alter @iprobe_in[acmag] = 1
-ac dec 20 1k 10g
-let ia = -(i(vprobe_ip) + i(vprobe_in))
-let ti = (2 - ia)/ia
-let tv = {$vplot}.tv
-let t_i_cm = -(tv*ti + 1)/(2 + ti - tv)
-alter @iprobe_ip[acmag] = 0
-alter @iprobe_in[acmag] = 0
-alter @iprobe_in[acphase] = 0
-let tdb = db(t_i_cm)
-let tph = 180/pi*cph(t_i_cm)
-let k = length(tdb) - 1
-while tdb[k] < 0
-  let k = k - 1
-end
-let frac = -tdb[k]/(tdb[k+1] - tdb[k])
-let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
-set pm_i_cm = "$&margin"
-
-* Q channel, differential loop
-alter @vprobe_qp[acmag] = 1
-alter @vprobe_qn[acmag] = 1
-alter @vprobe_qn[acphase] = 180
-ac dec 20 1k 10g
-let tv = (v(sum_qp) - v(sum_qn))/(v(gate_qp) - v(gate_qn))
-set vplot = $curplot
-alter @vprobe_qp[acmag] = 0
-alter @vprobe_qn[acmag] = 0
-alter @vprobe_qn[acphase] = 0
-alter @iprobe_qp[acmag] = 1
-alter @iprobe_qn[acmag] = 1
-alter @iprobe_qn[acphase] = 180
-ac dec 20 1k 10g
-let ia = -(i(vprobe_qp) - i(vprobe_qn))
-let ti = (2 - ia)/ia
-let tv = {$vplot}.tv
-let t_q_dm = -(tv*ti + 1)/(2 + ti - tv)
-alter @iprobe_qp[acmag] = 0
-alter @iprobe_qn[acmag] = 0
-alter @iprobe_qn[acphase] = 0
-let tdb = db(t_q_dm)
-let tph = 180/pi*cph(t_q_dm)
-let k = length(tdb) - 1
-while tdb[k] < 0
-  let k = k - 1
-end
-let frac = -tdb[k]/(tdb[k+1] - tdb[k])
-let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
-set pm_q_dm = "$&margin"
-
-* Q channel, common-mode loop
-alter @vprobe_qp[acmag] = 1
-alter @vprobe_qn[acmag] = 1
-ac dec 20 1k 10g
-let tv = (v(sum_qp) + v(sum_qn))/(v(gate_qp) + v(gate_qn))
-set vplot = $curplot
-alter @vprobe_qp[acmag] = 0
-alter @vprobe_qn[acmag] = 0
-alter @vprobe_qn[acphase] = 0
-alter @iprobe_qp[acmag] = 1
-alter @iprobe_qn[acmag] = 1
-ac dec 20 1k 10g
-let ia = -(i(vprobe_qp) + i(vprobe_qn))
-let ti = (2 - ia)/ia
-let tv = {$vplot}.tv
-let t_q_cm = -(tv*ti + 1)/(2 + ti - tv)
-alter @iprobe_qp[acmag] = 0
-alter @iprobe_qn[acmag] = 0
-alter @iprobe_qn[acphase] = 0
-let tdb = db(t_q_cm)
-let tph = 180/pi*cph(t_q_cm)
-let k = length(tdb) - 1
-while tdb[k] < 0
-  let k = k - 1
-end
-let frac = -tdb[k]/(tdb[k+1] - tdb[k])
-let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
-set pm_q_cm = "$&margin"
-
-* reference loop
-alter @vprobe_ref[acmag] = 1
-ac dec 20 1k 10g
-let tv = v(vr)/v(vsense)
-set vplot = $curplot
-alter @vprobe_ref[acmag] = 0
-alter @iprobe_ref[acmag] = 1
-ac dec 20 1k 10g
-let ia = -i(vprobe_ref)
-let ti = (1 - ia)/ia
-let tv = {$vplot}.tv
-let t_ref = -(tv*ti + 1)/(2 + ti - tv)
-alter @iprobe_ref[acmag] = 0
-let tdb = db(t_ref)
-let tph = 180/pi*cph(t_ref)
-let k = length(tdb) - 1
-while tdb[k] < 0
-  let k = k - 1
-end
-let frac = -tdb[k]/(tdb[k+1] - tdb[k])
-let margin = 180 + tph[k] + frac*(tph[k+1] - tph[k])
-set pm_ref = "$&margin"
-
-echo phase_margin_deg = $pm_i_dm
-echo phase_margin_deg = $pm_q_dm
-echo cm_phase_margin_deg = $pm_i_cm
-echo cm_phase_margin_deg = $pm_q_cm
-echo ref_phase_margin_deg = $pm_ref
+echo phase_margin_deg = $pm_dm_i
+echo phase_margin_deg = $pm_dm_q
+echo loop_gain_db = $gain_dm_i
+echo loop_gain_db = $gain_dm_q
+echo cm_phase_margin_deg = $pm_cm_i
+echo cm_phase_margin_deg = $pm_cm_q
+echo cm_loop_gain_db = $gain_cm_i
+echo cm_loop_gain_db = $gain_cm_q
+echo self_bias_phase_margin_deg = $pm_sb_i
+echo self_bias_phase_margin_deg = $pm_sb_q
 .endc
 .end

@@ -2,14 +2,15 @@
 
 .subckt gyrelle_tia inp inn outp outn sump sumn vbt vdd vss
 xnetwork inp inn outp outn sump sumn vss gyrelle_tia_network
-xamp sump sumn outp outn vbt vdd vss gyrelle_tia_amp
+xamp sump sumn outp outn tailgate vdd vss gyrelle_tia_amp
+xcmfb sump sumn tailgate vbt vdd vss gyrelle_tia_cmfb
 .ends gyrelle_tia
 
 * Inverter amplifier. The only path from vdd is the tail, so supply ripple
 * reaches the halves as a common-mode current.
-.subckt gyrelle_tia_amp gp gn outp outn vbt vdd vss
+.subckt gyrelle_tia_amp gp gn outp outn tailgate vdd vss
 * tail, wide so it stays saturated with 0.2 V across it at ss_cold
-xtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=1 nf=32 ad=232 as=246.5 pd=1609 ps=1710
+xtail tail tailgate vdd vdd sky130_fd_pr__pfet_01v8 w=1600 l=1 nf=32 ad=232 as=246.5 pd=1609 ps=1710
 
 * halves, each pmos in its own well tied to the tail
 * L = 2 for 40 dB of gain, wide so vgs,n + vsg,p stays near 1.4 V at ss_cold
@@ -18,6 +19,36 @@ xnp outp gp vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=2 nf=12 ad=43.5 as=50.75
 xpn outn gn tail tail sky130_fd_pr__pfet_01v8_lvt w=1600 l=2 nf=32 ad=232 as=246.5 pd=1609 ps=1710
 xnn outn gn vss vss sky130_fd_pr__nfet_01v8_lvt w=300 l=2 nf=12 ad=43.5 as=50.75 pd=303.5 ps=354.1
 .ends gyrelle_tia_amp
+
+* Common-mode feedback on the tail gate. The sense device is a 1/40 copy of
+* a half's nmos at the same gate voltage, so the loop settles where each half
+* carries 40 times the sense current and the common mode follows the
+* thresholds. cmout is the dominant pole, on the tail's own gate capacitance.
+*
+* The common mode is sensed at the gates, which sit above the outputs by the
+* DAC's standing current times Rf (about 24 mV at mid code). Sensed at the
+* outputs, the loop held them at their set point while Cc was still charging
+* through Rf, and 2 us after a supply ramp the TIA drew 6 to 68% of its
+* current.
+.subckt gyrelle_tia_cmfb gp gn cmout vbt vdd vss
+* gate common mode, 2 Mohm a side to keep the differential loop gain and
+* bypassed so that the sense node adds no pole
+xrsp gp cms vss sky130_fd_pr__res_high_po_0p35 l=1797
+xrsn gn cms vss sky130_fd_pr__res_high_po_0p35 l=1797
+xcsp gp cms sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcsn gn cms sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* sense and mirror, 9x to cmout
+* L = 1 keeps the mirror pole near 35 MHz, twice the crossover
+xsense mirror cms vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirrorout cmout mirror vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.58 ps=144.58
+
+* reference from the tail bias line, 8x into cmout
+xref nref vbt vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xrefdiode nref nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefsink cmout nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends gyrelle_tia_cmfb
 
 * Input coupling and feedback, apart from the amplifier so that a testbench
 * can break the loops at the gates. Rf is ten segments of Rin, so the gain
