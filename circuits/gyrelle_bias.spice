@@ -189,26 +189,26 @@ xref vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps
 * Rref, 20 segments of res_high_po_2p85 at about 2 kohm. The TIA's Rf must be
 * ten of these same segments, so the step is 2 vbg (10 / 20) / 260 at the
 * differential output and follows neither the resistor corner nor vdd.
-xrref0 vr rr1 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref1 rr1 rr2 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref2 rr2 rr3 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref3 rr3 rr4 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref4 rr4 rr5 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref5 rr5 rr6 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref6 rr6 rr7 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref7 rr7 rr8 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref8 rr8 rr9 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref9 rr9 rr10 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref10 rr10 rr11 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref11 rr11 rr12 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref12 rr12 rr13 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref13 rr13 rr14 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref14 rr14 rr15 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref15 rr15 rr16 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref16 rr16 rr17 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref17 rr17 rr18 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref18 rr18 rr19 vss sky130_fd_pr__res_high_po_2p85 l=16.3
-xrref19 rr19 vss vss sky130_fd_pr__res_high_po_2p85 l=16.3
+xrref0 vr rr1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref1 rr1 rr2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref2 rr2 rr3 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref3 rr3 rr4 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref4 rr4 rr5 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref5 rr5 rr6 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref6 rr6 rr7 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref7 rr7 rr8 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref8 rr8 rr9 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref9 rr9 rr10 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref10 rr10 rr11 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref11 rr11 rr12 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref12 rr12 rr13 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref13 rr13 rr14 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref14 rr14 rr15 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref15 rr15 rr16 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref16 rr16 rr17 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref17 rr17 rr18 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref18 rr18 rr19 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrref19 rr19 vss vss sky130_fd_pr__res_high_po_2p85 l=16.25
 
 * DAC unit and cascode bias
 * x2d copies one finger of x2. Its drain sits within 40 mV of x2's at
