@@ -48,6 +48,14 @@ path-ripple: setup
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_baseband=0 --out build/path_ripple/baseband_quiet
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_bias=0 --out build/path_ripple/bias_quiet
 
+# block benches at the corner crossings, outside CI
+CROSSINGS := slow_hot fast_hot_low_supply fast_cold_high_supply slow_low_passives fast_high_passives sf fs
+CROSSING_BENCHES := lo_path tia_loop tia_ac bias_loop dac comparator startup cosim
+crossings: setup rtl
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; \
+	done
+
 test: setup
 	$(PYTHON_VENV)/bin/python -m pytest -q tests
 

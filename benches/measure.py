@@ -2,6 +2,7 @@
 """Figures of the Gyrelle transient benches, from the tables the decks write."""
 
 import argparse
+import inspect
 import math
 import os
 import sys
@@ -218,7 +219,7 @@ def blocker(tables, params, degree=3, delay=0.0):
     return [("gain_alone_db", gains[0]), ("gain_blocked_db", gains[1]), ("gain_drop_db", gains[0] - gains[1])]
 
 
-def idle(tables, params, degree=3, delay=0.0):
+def idle(tables, params, degree=1, delay=0.0):
     quiet, rippled = tables["quiet/idle"], tables["ripple/idle"]
     start, stop = window(params, "window", delay)
     ripple_frequency = params["f_ripple"]
@@ -228,6 +229,8 @@ def idle(tables, params, degree=3, delay=0.0):
     for plus, minus in (("v(outip)", "v(outin)"), ("v(outqp)", "v(outqn)")):
         before = (column(quiet, "time"), differential(quiet, plus, minus))
         after = (column(rippled, "time"), differential(rippled, plus, minus))
+        # One cycle of the difference: a sloped baseline takes up what is left of the
+        # ripple's start transient, and from order 4 up a polynomial absorbs the cycle itself.
         tone, _ = fit_difference(before, after, start, stop, [ripple_frequency], degree)
         figures.append(("residual_offset_mv", abs(window_mean(*before, start, stop)) * 1e3))
         figures.append(("ripple_rejection_db", db(abs(supply[0]) / abs(tone[0]))))
@@ -239,7 +242,7 @@ def idle(tables, params, degree=3, delay=0.0):
     return figures
 
 
-def path_ripple(tables, params, degree=3, delay=0.0):
+def path_ripple(tables, params, degree=1, delay=0.0):
     """Ripple at the path nodes, the TIA outputs and vrf, in uV for 10 mV at the supply."""
     quiet, rippled = tables["path_ripple_quiet"], tables["path_ripple_ripple"]
     start, stop = window(params, "window", delay)
@@ -266,18 +269,22 @@ def path_ripple(tables, params, degree=3, delay=0.0):
         figures.append((f"output_common_{channel}_uv",
                         tone(lambda table: (column(table, f"v({plus})") + column(table, f"v({minus})")) / 2)))
         figures.append((f"output_differential_{channel}_uv", tone(lambda table: differential(table, f"v({plus})", f"v({minus})"))))
+    figures.append(("rf_common_uv",
+                    tone(lambda table: (column(table, "v(xswitch.rf_p)") + column(table, "v(xswitch.rf_n)")) / 2)))
     figures.append(("vrf_uv", tone(lambda table: column(table, "v(vrf)"))))
     return figures
 
 
-def refit(function, tables, params, degrees=(2, 4, 5), delay=0.2e-6):
-    """Each fitted figure again with other baseline orders and with the windows 0.2 us later.
+def refit(function, tables, params, delay=0.2e-6):
+    """Each fitted figure again with the baseline one order lower and higher, and with the
+    windows 0.2 us later.
 
     Returns (figure, variant, value, change from the base fit). A later window needs a
     run that was made longer by that much (t_extra in the decks).
     """
     base = function(tables, params)
-    variants = [(f"order {degree}", {"degree": degree}) for degree in degrees]
+    default = inspect.signature(function).parameters["degree"].default
+    variants = [(f"order {degree}", {"degree": degree}) for degree in (default - 1, default + 1) if degree >= 0]
     variants.append((f"{delay * 1e6:g} us later", {"delay": delay}))
     rows = []
     for label, arguments in variants:

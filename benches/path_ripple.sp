@@ -63,14 +63,17 @@ cload_qn outqn 0 1p
 .control
 set num_threads=1
 save v(supply_lo) v(supply_bb) v(supply_bias) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(outip) v(outin) v(outqp) v(outqn) v(vrf)
++ v(xswitch.rf_p) v(xswitch.rf_n)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata path_ripple_quiet.dat v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(outip) v(outin) v(outqp) v(outqn) v(vrf)
++ v(xswitch.rf_p) v(xswitch.rf_n)
 alterparam ripple=10m
 reset
 run
-wrdata path_ripple_ripple.dat v(supply_lo) v(supply_bb) v(supply_bias) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(outip) v(outin) v(outqp) v(outqn) v(vrf)
+wrdata path_ripple_ripple.dat v(supply_lo) v(supply_bb) v(supply_bias) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(outip) v(outin)
++ v(outqp) v(outqn) v(vrf) v(xswitch.rf_p) v(xswitch.rf_n)
 echo "f_ripple $&f_ripple" > path_ripple.params
 echo "window_start $&window_start" >> path_ripple.params
 echo "window_stop $&window_stop" >> path_ripple.params

@@ -51,13 +51,22 @@ xrefsink cmout nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=
 .ends gyrelle_tia_cmfb
 
 * Input coupling and feedback, apart from the amplifier so that a testbench
-* can break the loops at the gates. Rf is ten segments of Rin, so the gain
-* holds over corners and temperature. The 2p85 segments have four times the
-* area of a 1p41 segment of the same value, which halves the Rf to Rin
-* mismatch between the halves.
+* can break the loops at the gates. Rin and Rf are made of one 2p85 segment,
+* so the gain holds over corners and temperature. Rin is three branches of
+* three segments, so that it matches between the halves as well as Rf's ten:
+* the path nodes' common-mode ripple reaches the outputs through the Rf to Rin
+* mismatch of the halves.
 .subckt gyrelle_tia_network inp inn outp outn sump sumn vss
 * positive side
-xrinp inp cp vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_a0 inp rinp_a1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_a1 rinp_a1 rinp_a2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_a2 rinp_a2 cp vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_b0 inp rinp_b1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_b1 rinp_b1 rinp_b2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_b2 rinp_b2 cp vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_c0 inp rinp_c1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_c1 rinp_c1 rinp_c2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinp_c2 rinp_c2 cp vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xccp cp sump sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=138
 xrfp0 outp fp1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xrfp1 fp1 fp2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
@@ -72,7 +81,15 @@ xrfp9 fp9 sump vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xcfp outp sump sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * negative side
-xrinn inn cn vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_a0 inn rinn_a1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_a1 rinn_a1 rinn_a2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_a2 rinn_a2 cn vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_b0 inn rinn_b1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_b1 rinn_b1 rinn_b2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_b2 rinn_b2 cn vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_c0 inn rinn_c1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_c1 rinn_c1 rinn_c2 vss sky130_fd_pr__res_high_po_2p85 l=16.25
+xrinn_c2 rinn_c2 cn vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xccn cn sumn sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=138
 xrfn0 outn fn1 vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xrfn1 fn1 fn2 vss sky130_fd_pr__res_high_po_2p85 l=16.25

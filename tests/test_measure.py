@@ -164,18 +164,20 @@ def idle_case(tmp_path, offset_i, offset_q, ripple_i, ripple_q, window=(11.05e-6
     """The quiet run and the rippled run of one draw, each on its own uneven time points."""
     f_ripple, t_lo = 2e6, 10.85e-6
     start, stop = window
-    quiet_time = uneven_time(t_lo, stop + 0.05e-6, seed=3)
-    ripple_time = uneven_time(t_lo, stop + 0.05e-6, seed=11)
+    quiet_time = uneven_time(t_lo, stop + 0.25e-6, seed=3)
+    ripple_time = uneven_time(t_lo, stop + 0.25e-6, seed=11)
 
     def outputs(time, rippled):
         # offset, the coupling capacitors' tail after the LO starts and the LO residue, shared by both runs
         shared_i = offset_i + 2e-3 * np.exp(-(time - t_lo) / 0.55e-6) + lo_residue(time)
         shared_q = offset_q - 1e-3 * np.exp(-(time - t_lo) / 0.55e-6) + lo_residue(time, 60e-6)
         if rippled:
-            # the ripple response starts with the ripple, so it carries a start transient
+            # The ripple response starts with the ripple, and the 0.29 MHz coupling high-pass
+            # leaves a start transient of about f_hp / f of the tone; 0.2 is taken here.
             phase = 2 * np.pi * f_ripple * (time - t_lo)
-            shared_i = shared_i + ripple_i * (np.sin(phase + 0.4) - np.sin(0.4) * np.exp(-(time - t_lo) / 0.55e-6))
-            shared_q = shared_q + ripple_q * (np.sin(phase - 1.0) - np.sin(-1.0) * np.exp(-(time - t_lo) / 0.55e-6))
+            transient = 0.2 * np.exp(-(time - t_lo) / 0.55e-6)
+            shared_i = shared_i + ripple_i * (np.sin(phase + 0.4) - transient)
+            shared_q = shared_q + ripple_q * (np.sin(phase - 1.0) + transient)
         return shared_i, shared_q
 
     out_i, out_q = outputs(quiet_time, False)
@@ -229,14 +231,14 @@ def test_idle_without_the_rippled_run_fails(tmp_path, capsys):
 # refits: a figure must not follow its baseline order or window
 
 def test_ripple_holds_with_the_baseline_order_and_a_later_window(tmp_path):
-    # 40 uV of ripple (48 dB) against 40 dB: a tenth of the margin is 0.8 dB
-    idle_case(tmp_path, 1e-3, -2e-3, 0.04e-3, 0.04e-3, window=(11.05e-6, 11.55e-6))
+    # 70 uV of ripple for 10 mV is 43.1 dB, 3.1 dB above the 40 dB limit: a tenth of it is 0.31 dB
+    idle_case(tmp_path, 1e-3, -2e-3, 0.07e-3, 0.07e-3, window=(11.05e-6, 11.55e-6))
     tables = {name: measure.read_table(tmp_path / f"{name}.dat") for name in ("quiet/idle", "ripple/idle")}
     params = measure.read_params(tmp_path / "quiet" / "idle.params")
-    changes = [change for name, _, _, change in measure.refit(measure.idle, tables, params, delay=0.0)
+    changes = [change for name, _, _, change in measure.refit(measure.idle, tables, params)
                if name == "ripple_rejection_db"]
-    assert len(changes) == 8
-    assert max(abs(change) for change in changes) < 0.1
+    assert len(changes) == 6
+    assert max(abs(change) for change in changes) < 0.31
 
 
 def test_receiver_holds_with_the_baseline_order_and_a_later_window(tmp_path):
@@ -297,5 +299,5 @@ def test_blocker_drop_holds_with_the_baseline_order_and_a_later_window(tmp_path)
                              measure.read_params(tmp_path / "blocker.params"))
                if name == "gain_drop_db"]
     # a drop of 0.07 dB against 1 dB: a tenth of the margin is 0.09 dB
-    assert len(changes) == 4
+    assert len(changes) == 3
     assert max(changes) < 0.09
