@@ -24,6 +24,8 @@ rport_n rfn 0 50
 .control
 set num_threads=1
 save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done) v(xdut.strobe)
++ v(xdut.dac_i5) v(xdut.dac_i4) v(xdut.dac_i3) v(xdut.dac_i2) v(xdut.dac_i1) v(xdut.dac_i0)
++ v(xdut.dac_q5) v(xdut.dac_q4) v(xdut.dac_q3) v(xdut.dac_q2) v(xdut.dac_q1) v(xdut.dac_q0)
 
 run
 let half = v(vdd)[0] / 2
@@ -51,6 +53,15 @@ echo "initial_offset_mv = $&initial_i_mv"
 echo "initial_offset_mv = $&initial_q_mv"
 echo "strobe_common_mode_error_mv = $&strobe_common_i_mv"
 echo "strobe_common_mode_error_mv = $&strobe_common_q_mv"
+
+* trim codes at the end
+let last = length(time) - 1
+let code_i = 32*(v(xdut.dac_i5)[last] gt half) + 16*(v(xdut.dac_i4)[last] gt half) + 8*(v(xdut.dac_i3)[last] gt half)
+let code_i = code_i + 4*(v(xdut.dac_i2)[last] gt half) + 2*(v(xdut.dac_i1)[last] gt half) + (v(xdut.dac_i0)[last] gt half)
+let code_q = 32*(v(xdut.dac_q5)[last] gt half) + 16*(v(xdut.dac_q4)[last] gt half) + 8*(v(xdut.dac_q3)[last] gt half)
+let code_q = code_q + 4*(v(xdut.dac_q2)[last] gt half) + 2*(v(xdut.dac_q1)[last] gt half) + (v(xdut.dac_q0)[last] gt half)
+echo "trim_code = $&code_i"
+echo "trim_code = $&code_q"
 
 let calibration_time_us = (cal_done_at - t_release) * 1e6
 echo "calibration_time_us = $&calibration_time_us"

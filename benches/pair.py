@@ -62,11 +62,16 @@ def main(argv):
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
 
-    # the deck's own figures, from the quiet run
-    for line in outputs["quiet"].splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            print(line.strip())
+    # The deck's own figures come before the ripple starts, so both runs must print the
+    # same ones: a different draw or calibration would show here.
+    figures = {run: [line.strip() for line in output.splitlines() if FIGURE.match(line.strip())]
+               for run, output in outputs.items()}
+    if not figures["quiet"] or figures["quiet"] != figures["ripple"]:
+        print(f"{bench}: the quiet and rippled runs differ before the ripple: "
+              f"{figures['quiet']} against {figures['ripple']}", file=sys.stderr)
+        return 1
+    for line in figures["quiet"]:
+        print(line)
     return measure.main([bench, "--dir", run_dir])
 
 

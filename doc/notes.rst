@@ -278,6 +278,33 @@ Blocker in the incident fit
    carries the blocker at the source as the bench does (the old code fails
    it). Run again on the same run's data: 0.045, 0.121 and 0.067 dB.
 
+Ripple from two runs of one draw
+   The first cut fitted the 2 MHz ripple tone, 30 to 80 uV, beside the Cc
+   tail and about 80 uV rms of LO residue, and the figure moved by several
+   dB with the baseline's order and window. ``idle`` now runs the same
+   draw twice, quiet and with 10 mV of ripple from the LO start, and
+   fits the tone on the difference of the two differential outputs, on a
+   common 20 ps grid. What the runs share cancels: in the tt run of the
+   nominal draw the difference, averaged over each LO period, is a clean
+   12 uV sine with 0.15 uV rms left after the fit. The window is one
+   ripple cycle (0.5 us after 0.2 us of settling), and the baseline is a
+   straight line, which takes up what is left of the ripple's start
+   transient. From order 4 up a polynomial absorbs most of one sine cycle
+   (order 5 moved the same figure by +7.7 and -6.0 dB), so the refits use
+   orders 0 and 2. The residual offset and the power are taken from the
+   quiet run over the same window.
+
+Co-simulated logic cannot run twice in one ngspice
+   The first version of the paired ``idle`` deck ran the ripple case after
+   ``alterparam`` and ``reset`` in the same ngspice. Icarus then printed
+   "This VVP simulation has already run and can not be reused", the
+   logic's ports came up empty, and the second run simulated a receiver
+   without its calibration. The two runs are now two ngspice processes
+   started by ``benches/pair.py`` as a command bench, on the same header
+   and netlist, which gives them the same mismatch draw (the initial
+   offset and the codes agree to every printed digit). The script fails
+   on an ngspice error, on that Icarus message and on a missing table.
+
 Simulation time
 ---------------
 
@@ -333,3 +360,67 @@ Minutes of each bench
    idle runs alone, five mismatch seeds at three corners, 56% of them.
    Receiver runs took 14 to 16 minutes both before and after RST_N was held
    low for 5 us: while the LO is held nothing switches fast.
+
+Profile of a receiver run
+   ``rusage all`` on copies of the ``receiver`` deck at tt (ngspice run by
+   hand on the deck that ``signoff sim`` writes, one thread, other runs on
+   the machine). The short copy stops 0.3 us after the LO starts, the full
+   one after 1.3 us, so their difference is one microsecond of running LO.
+
+   ==============================  ==========  ==========
+   figure                          0.3 us LO   1.3 us LO
+   ==============================  ==========  ==========
+   accepted timepoints             25,075      81,300
+   rejected timepoints             4,990       21,443
+   Newton iterations               112,584     419,148
+   device load time                195 s       723 s
+   matrix factor and solve         44 s        not kept
+   user time                       248 s       909 s
+   ==============================  ==========  ==========
+
+   A microsecond of running LO took 306,600 iterations and 661 s (11 CPU
+   minutes), 56 accepted timepoints a nanosecond with 21% rejected. The
+   10.85 us of reset and calibration before the LO took about 21,000
+   iterations and 50 s. Device evaluation is 70% of the time, at about
+   1.7 ms an iteration for the 330 MOSFETs.
+
+Trials to cut the cost of the running LO
+   Each trial is the same short copy, with the count of Newton iterations
+   as the measure of work (user time moved by up to a third with the load
+   that the other runs put on the machine).
+
+   ==================================  ==========  ========  =========
+   trial                               iterations  rejected  user time
+   ==================================  ==========  ========  =========
+   as it was (xtrtol 7)                112,584     4,990     248 s
+   ``.option bypass=1``                116,075     5,038     236 s
+   bypass and ``method=gear``          159,788     9,277     336 s
+   ``reltol=2e-3``                     81,733      2,065     167 s
+   xtrtol 14                           82,658      2,050     165 s
+   xtrtol 28                           67,770      385       168 s
+   ==================================  ==========  ========  =========
+
+   Bypass saved under 5%, because the 0.5 ohm supply moves every device's
+   terminals at each LO edge. Gear integration was worse. A looser
+   truncation tolerance cuts the timepoints and, with them, the
+   rejections. ngspice sets trtol to 1 when XSPICE devices are present,
+   so the project sets it through xtrtol in the configuration's spice
+   init. Full receiver runs at tt (0.3 us settling, 1 us window, nominal
+   draw) gave these figures:
+
+   ======  ==========  ======  ======  ============  =============  ==========
+   xtrtol  iterations  gain I  gain Q  40 MHz rej.   I/Q error      image rej.
+   ======  ==========  ======  ======  ============  =============  ==========
+   3.5     600,035     22.479  22.492  30.75 dB      0.44 deg       48.1 dB
+   7       419,148     22.458  22.470  30.72 dB      0.32 deg       50.9 dB
+   10      373,171     22.387  22.442  30.61 dB      0.83 deg       42.0 dB
+   14      287,976     22.488  22.519  30.68 dB      0.41 deg       47.9 dB
+   ======  ==========  ======  ======  ============  =============  ==========
+
+   The I/Q phase of a nominal draw scatters by about half a degree from one
+   tolerance to the next, so a tighter tolerance does not settle it either.
+   Against the run at 3.5, xtrtol 14 moved the gains by 0.03 dB (a tenth of
+   the margin is 0.25 dB), the rejection by 0.08 dB (1.07 dB) and the image
+   rejection by 0.2 dB (1.8 dB), while 7 moved the image rejection by
+   2.8 dB. xtrtol 14 is set in ``signoff/gyrelle.toml`` and cuts the
+   iterations of a microsecond of running LO by a third, to 205,000.
