@@ -8,10 +8,9 @@ xcore rst_n vrf vbt vbd vbc vr vr vdd vss gyrelle_bias_core
 * testbench can break it.
 .subckt gyrelle_bias_core rst_n vrf vbt vbd vbc vr vsense vdd vss
 * vrf divider, 2/9 of vdd
-* Wide segments, about 0.5 kohm each (400 uA at tt): while rst_n is low the
-* divider charges the four path capacitors and the RF coupling capacitors,
-* about 700 pF, through the bypass. With 2 kohm segments the time constant
-* was about 3 us by estimate, too slow for the 5 us reset.
+* Segments of about 0.5 kohm (400 uA at tt), so that while rst_n is low the
+* divider charges the path and RF coupling capacitors, about 700 pF, through
+* the bypass well within the 5 us reset.
 xrt0 vdd dv1 vss sky130_fd_pr__res_high_po_5p73 l=7.48
 xrt1 dv1 dv2 vss sky130_fd_pr__res_high_po_5p73 l=7.48
 xrt2 dv2 dv3 vss sky130_fd_pr__res_high_po_5p73 l=7.48
@@ -105,13 +104,12 @@ xrn vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=1
 * tail bias, 1/40 of a TIA tail
 xtn vbtd vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xbt vbtd vbtd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* tail line filter, 40 kHz with xdect alone and lower with the tails' gate
-* capacitance. The replica's common mode moves
-* with the supply, and through the diode it moved the tails' VSG by 17 mV
-* a volt of ripple at 2 MHz (ss_cold); filtered against vdd, the tail gates
-* follow vdd. Bypassed while rst_n is low, so the tails start at once; the
-* line sits at 0.39 to 0.93 V over the corners, where vdd on the nmos gate
-* leaves it at least 1.05 V of gate-source voltage.
+* tail line filter, 40 kHz against vdd
+* The replica's common mode moves with the supply, so the line is filtered
+* against vdd and the TIAs' reference devices follow vdd at 2 MHz. Bypassed
+* while rst_n is low, so the TIAs start at once. The line sits at 0.39 to
+* 0.93 V over the corners, where vdd on the bypass gate leaves it at least
+* 1.05 V of gate-source voltage.
 xrbt vbtd vbt vss sky130_fd_pr__res_high_po_0p35 l=215
 xbypass3 vbtd rst_b vbt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

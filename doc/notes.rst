@@ -219,6 +219,26 @@ Inverting output drivers
    started in evaluation, and the ``cosim`` bench ran more than ten times
    slower, with timepoints growing denser as it went. The buffers are back.
 
+Calibration schedule
+   The logic counts calibration clocks from the first rising edge after
+   RST_N is released. Each step below starts on the edge whose number is
+   given, and CAL_DONE rises on the 56th edge, 5.55 us after the release
+   with the 10 MHz clock. The benches start CLK2X at 5.85 us, which leaves
+   0.30 us (three clocks), and ``idle`` prints that margin
+   (``calibrated_margin_us``) at every corner under a project row of
+   at least 0.25 us, so a schedule one clock longer fails.
+
+   ======  =====================================================
+   edges   step
+   ======  =====================================================
+   1-3     settle at mid code, LO held, path nodes shorted
+   4-27    first search, six decisions of four clocks
+   28-29   swap the comparator inputs, invert the decision
+   30-53   second search
+   54-55   resolve the last bit, average the codes and apply them
+   56      short_bb off, lo_en on, CAL_DONE high
+   ======  =====================================================
+
 Supply rejection
 ----------------
 
