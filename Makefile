@@ -4,10 +4,11 @@ PYTHON_VENV := .venv
 export PATH := $(CURDIR)/$(PYTHON_VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl receiver sim test check clean
+.PHONY: all setup rtl layout receiver sim test check clean
 
-all: rtl
+all: rtl layout
 
 # Python for the measurement scripts, the model and the tests
 setup: $(PYTHON_VENV)/.ready
@@ -22,6 +23,14 @@ build/rtl/gyrelle_cal.vvp: rtl/gyrelle_cal.sv rtl/gyrelle_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s gyrelle_cal_cosim -o $@ rtl/gyrelle_cal_cosim.sv rtl/gyrelle_cal.sv
 
+# drawn core, from its Magic script
+layout: build/layout/gyrelle_switch_bank.gds
+build/layout/gyrelle_switch_bank.gds: layout/gyrelle_switch_bank.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { cat build/layout/magic.log; exit 1; }
+
 # the main job: the whole receiver at one corner
 receiver: setup rtl
 	signoff sim signoff/gyrelle.toml receiver --corner $(CORNER) --samples 0
@@ -34,7 +43,7 @@ test: setup
 	$(PYTHON_VENV)/bin/python -m pytest -q tests
 
 # what CI runs: build, unit tests, every sign-off configuration, open items
-check: setup rtl test
+check: setup rtl layout test
 	status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

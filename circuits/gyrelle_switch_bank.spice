@@ -12,13 +12,6 @@ xmq_p gq drive_q vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=3
 xmqb_n gqb drive_qb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xmqb_p gqb drive_qb vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
 
-* gate line wiring, estimated until the bank is drawn
-* about 400 um of met2 at 0.15 fF/um each
-cwire_i gi vss 60f
-cwire_ib gib vss 60f
-cwire_q gq vss 60f
-cwire_qb gqb vss 60f
-
 * RF coupling, bottom plate on the pin
 * 51 pF is 7 ohm at 450 MHz
 xcser_p rf_p rfp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28
@@ -75,12 +68,5 @@ xmshort_ip bb_ip short_bb vrf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32
 xmshort_qp bb_qp short_bb vrf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmshort_in bb_in short_bb vrf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmshort_qn bb_qn short_bb vrf vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* path node wiring, estimated until the bank is drawn
-* about 300 um of met3 at 0.15 fF/um each
-cwire_ip bb_ip vss 50f
-cwire_qp bb_qp vss 50f
-cwire_in bb_in vss 50f
-cwire_qn bb_qn vss 50f
 
 .ends gyrelle_switch_bank
