@@ -2,15 +2,16 @@
 .subckt gyrelle_switch_bank rfp rfn vrf drive_i drive_ib drive_q drive_qb short_bb bb_ip bb_qp bb_in bb_qn vdd vss
 
 * last LO stage, one inverter beside the four gates of each line
-* 80/260 keeps both edges near 70 ps at ss_cold into four switch gates
-xmi_n gi drive_i vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmi_p gi drive_i vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
-xmib_n gib drive_ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmib_p gib drive_ib vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
-xmq_n gq drive_q vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmq_p gq drive_q vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
-xmqb_n gqb drive_qb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmqb_p gqb drive_qb vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=275.1 ps=285.7
+* 100/330 keeps the slowest edge under 80 ps at ss_cold into four switch gates
+* and the drawn gate line, about 175 fF of wiring with the inverter's own
+xmi_n gi drive_i vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmi_p gi drive_i vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.15 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
+xmib_n gib drive_ib vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmib_p gib drive_ib vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.15 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
+xmq_n gq drive_q vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmq_p gq drive_q vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.15 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
+xmqb_n gqb drive_qb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmqb_p gqb drive_qb vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.15 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
 
 * RF coupling, bottom plate on the pin
 * 51 pF is 7 ohm at 450 MHz

@@ -35,17 +35,18 @@ proc place {cell x y {flip 0}} {
     if {$flip} { getcell $cell v child 0 0 } else { getcell $cell child 0 0 }
 }
 
-# Source and drain rails on metal 2 over a transistor of 5 um fingers. Even
-# strips go to the outer rail (away from the channel), odd strips to the inner.
-proc rails {x y nf side} {
+# Source and drain rails on metal 2 over a transistor of 5 um fingers, from
+# "low" to 2.35 um off its middle. Even strips go to the outer rail (away from
+# the channel), odd strips to the inner.
+proc rails {x y nf side {low 0.25}} {
     set half [expr {$nf * 0.24 + 0.2}]
     foreach {sign first} {1 0 -1 1} {
         set s [expr {$side * $sign}]
-        rect m2 [expr {$x - $half}] [expr {$y + $s * 0.25}] [expr {$x + $half}] [expr {$y + $s * 2.35}]
+        rect m2 [expr {$x - $half}] [expr {$y + $s * $low}] [expr {$x + $half}] [expr {$y + $s * 2.35}]
         for {set k $first} {$k <= $nf} {incr k 2} {
             set xs [expr {$x + ($k - $nf / 2.0) * 0.48}]
-            rect m1 [expr {$xs - 0.13}] [expr {$y + $s * 0.25}] [expr {$xs + 0.13}] [expr {$y + $s * 2.35}]
-            rect via1 [expr {$xs - 0.13}] [expr {$y + $s * 0.35}] [expr {$xs + 0.13}] [expr {$y + $s * 2.25}]
+            rect m1 [expr {$xs - 0.13}] [expr {$y + $s * $low}] [expr {$xs + 0.13}] [expr {$y + $s * 2.35}]
+            rect via1 [expr {$xs - 0.13}] [expr {$y + $s * ($low + 0.1)}] [expr {$xs + 0.13}] [expr {$y + $s * 2.25}]
         }
     }
 }
@@ -59,14 +60,14 @@ proc bars {x0 x1 y} {
 # metal 3 strap from both bars of a device to its gate line
 proc strap {x y line} {
     foreach s {1 -1} { stack 1 3 [expr {$x - 0.3}] [expr {$y + $s * 2.645}] [expr {$x + 0.3}] [expr {$y + $s * 2.935}] }
-    rect m3 [expr {$x - 0.3}] [expr {min($y - 2.935, $line - 0.6)}] [expr {$x + 0.3}] [expr {max($y + 2.935, $line + 0.6)}]
-    stack 2 3 [expr {$x - 0.3}] [expr {$line - 0.6}] [expr {$x + 0.3}] [expr {$line + 0.6}]
+    rect m3 [expr {$x - 0.3}] [expr {min($y - 2.935, $line - 0.4)}] [expr {$x + 0.3}] [expr {max($y + 2.935, $line + 0.4)}]
+    stack 2 3 [expr {$x - 0.3}] [expr {$line - 0.4}] [expr {$x + 0.3}] [expr {$line + 0.4}]
 }
 
 # kit devices
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 26 guard 1 viagt 100]
-set driver_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 16 guard 1 viagt 100]
-set driver_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 52 guard 1 viagt 100]
+set driver_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1 viagt 100]
+set driver_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 66 guard 1 viagt 100]
 set short [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 8 l 0.15 nf 1 guard 1 botc 0 viagt 100]
 set bias [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 20.5 viagb 100]
 set path_column [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 ny 20]
@@ -78,7 +79,7 @@ snap internal
 # floorplan
 set row 8.3
 set pitch 17.15
-set lines {gq 3 gi 1 gqb -1 gib -3}
+set lines {gq 3.75 gi 1.25 gqb -1.25 gib -3.75}
 set gates {gi gqb gq gi gib gq gqb gib}
 set path {bb_ip 0 bb_qp 1 bb_in 2 bb_qn 3}
 set path_p {1 bb_ip 3 bb_qp 5 bb_in 7 bb_qn}
@@ -89,6 +90,17 @@ set array_low 44
 
 proc slot_x {s} { return [expr {($s - 3.5) * $::pitch}] }
 proc bus_y {k} { return [expr {$::bus_low + 6 * $k}] }
+
+# half width of a generator transistor with its guard ring
+proc half {nf} { return [expr {$nf * 0.24 + 0.835}] }
+
+# last stage on the right: nfet beside the switches, pfet outside it
+set xn [expr {[slot_x 7] + [half 26] + 3 + [half 20]}]
+set xp [expr {$xn + [half 20] + 3 + [half 66]}]
+set xin [expr {$xp + [half 66] + 1.5}]
+set line_end [expr {$xn + 3.75}]
+set ground_x [expr {$xn + [half 20] + 1.5}]
+set supply_x [expr {$xin + 2.5}]
 
 # switch rows
 foreach side {1 -1} rf {rf_p rf_n} {
@@ -124,7 +136,7 @@ foreach side {1 -1} rf {rf_p rf_n} {
     }
 
     # ground rail over the guard rings, RF bus above it
-    set far [expr {[slot_x 7] + 14.75 + 4.6}]
+    set far [expr {$xn + [half 20] - 0.075}]
     rect m1 -$far [expr {$y + $side * 3.17}] $far [expr {$y + $side * 3.75}]
     rect via1 -$far [expr {$y + $side * 3.3}] $far [expr {$y + $side * 3.65}]
     rect m2 -$far [expr {$y + $side * 3.2}] $far [expr {$y + $side * 4.6}]
@@ -139,52 +151,62 @@ foreach side {1 -1} rf {rf_p rf_n} {
 
 # gate lines, equal in length
 foreach {name y} $lines {
-    tag $name m2 -108.3 [expr {$y - 0.75}] 108.3 [expr {$y + 0.75}]
+    tag $name m2 -$line_end [expr {$y - 0.6}] $line_end [expr {$y + 0.6}]
 }
 
 # last LO stage, each inverter at the end of the rows beside its gates
 foreach {side end line input} {1 -1 gi drive_i 1 1 gq drive_q -1 -1 gqb drive_qb -1 1 gib drive_ib} {
     set y [expr {$side * $row}]
-    set xn [expr {$end * ([slot_x 7] + 14.75)}]
-    set xp [expr {$end * ([slot_x 7] + 35.74)}]
-    set xin [expr {$end * ([slot_x 7] + 50.555)}]
-    place $driver_n $xn $y [expr {$side < 0}]
-    place $driver_p $xp $y [expr {$side < 0}]
-    rails $xn $y 16 $side
-    rails $xp $y 52 $side
+    set x_n [expr {$end * $xn}]
+    set x_p [expr {$end * $xp}]
+    set x_in [expr {$end * $xin}]
+    place $driver_n $x_n $y [expr {$side < 0}]
+    place $driver_p $x_p $y [expr {$side < 0}]
+    rails $x_n $y 20 $side 1.6
+    rails $x_p $y 66 $side 1.6
 
-    # sources to the supply rails, drains joined
-    rect m2 [expr {$xn - 4.04}] [expr {$y + $side * 0.25}] [expr {$xn + 4.04}] [expr {$y + $side * 3.2}]
-    rect m2 [expr {$xp - 12.68}] [expr {$y + $side * 0.25}] [expr {$xp + 12.68}] [expr {$y + $side * 4.6}]
-    rect m2 $xn [expr {$y - $side * 0.25}] $xp [expr {$y - $side * 2.35}]
-    rect m1 [expr {$xp - 13.3}] [expr {$y + $side * 3.17}] [expr {$xp + 13.3}] [expr {$y + $side * 3.75}]
-    rect via1 [expr {$xp - 13.3}] [expr {$y + $side * 3.3}] [expr {$xp + 13.3}] [expr {$y + $side * 3.65}]
+    # Sources to the supply rails, drains joined. The rails are kept short over
+    # the strips of the other terminal, and the drain rail is doubled on metal 3,
+    # because metal 2 over the fingers nearly doubled the gate-line capacitance.
+    rect m2 [expr {$x_n - 5}] [expr {$y + $side * 1.6}] [expr {$x_n + 5}] [expr {$y + $side * 3.2}]
+    rect m2 [expr {$x_p - 16.04}] [expr {$y + $side * 1.6}] [expr {$x_p + 16.04}] [expr {$y + $side * 4.6}]
+    rect m2 $x_n [expr {$y - $side * 1.6}] $x_p [expr {$y - $side * 2.35}]
+    rect via2 [expr {$x_n - 4.9}] [expr {$y - $side * 1.7}] [expr {$x_n + 4.9}] [expr {$y - $side * 2.25}]
+    rect via2 [expr {$x_p - 15.94}] [expr {$y - $side * 1.7}] [expr {$x_p + 15.94}] [expr {$y - $side * 2.25}]
+    rect m3 [expr {min($x_n - 5, $x_p - 16.04)}] [expr {$y - $side * 0.25}] [expr {max($x_n + 5, $x_p + 16.04)}] [expr {$y - $side * 2.35}]
+    rect m1 [expr {$x_p - [half 66] + 0.015}] [expr {$y + $side * 3.17}] [expr {$x_p + [half 66] - 0.015}] [expr {$y + $side * 3.75}]
+    rect via1 [expr {$x_p - [half 66] + 0.015}] [expr {$y + $side * 3.3}] [expr {$x_p + [half 66] - 0.015}] [expr {$y + $side * 3.65}]
 
     # input on both gate bars
-    bars [expr {$xin - 0.3}] [expr {$xn - $end * 3.745}] $y
-    foreach s {1 -1} { stack 1 3 [expr {$xin - 0.3}] [expr {$y + $s * 2.645}] [expr {$xin + 0.3}] [expr {$y + $s * 2.935}] }
-    tag $input m3 [expr {$xin - 0.3}] [expr {$y - 2.935}] [expr {$xin + 0.3}] [expr {$y + 2.935}]
+    bars [expr {$x_in - 0.3}] [expr {$x_n - $end * 4.705}] $y
+    foreach s {1 -1} { stack 1 3 [expr {$x_in - 0.3}] [expr {$y + $s * 2.645}] [expr {$x_in + 0.3}] [expr {$y + $s * 2.935}] }
+    tag $input m3 [expr {$x_in - 0.3}] [expr {$y - 2.935}] [expr {$x_in + 0.3}] [expr {$y + 2.935}]
 
-    # output straps to the gate line
+    # output straps to the gate line, beside the switches only to keep the line short
     set level [dict get $lines $line]
-    foreach x [list [expr {$xp - 10}] [expr {$xp - 5}] $xp [expr {$xp + 5}] [expr {$xp + 10}] [expr {$xn - 2}] [expr {$xn + 2}]] {
-        stack 2 3 [expr {$x - 0.75}] [expr {$y - $side * 0.35}] [expr {$x + 0.75}] [expr {$y - $side * 2.25}]
-        rect m3 [expr {$x - 0.75}] [expr {$y - $side * 0.35}] [expr {$x + 0.75}] [expr {$level - $side * 0.6}]
-        stack 2 3 [expr {$x - 0.75}] [expr {$level - 0.6}] [expr {$x + 0.75}] [expr {$level + 0.6}]
+    foreach x [list [expr {$x_n - 2.5}] [expr {$x_n + 2.5}]] {
+        rect m3 [expr {$x - 0.75}] [expr {$y - $side * 0.25}] [expr {$x + 0.75}] [expr {$level - $side * 0.4}]
+        stack 2 3 [expr {$x - 0.75}] [expr {$level - 0.4}] [expr {$x + 0.75}] [expr {$level + 0.4}]
     }
 
-    # supply plates on metal 4, down to the metal 5 bars
+    # Supply joins on metal 4, down to the metal 5 bars. They pass beside the
+    # inverters, not over them, since a plate over the drains added 15 fF to
+    # each gate line.
+    set x_g [expr {$end * $ground_x}]
+    set x_s [expr {$end * $supply_x}]
+    rect m2 $x_p [expr {$y + $side * 3.2}] [expr {$x_s + 1.5}] [expr {$y + $side * 4.6}]
+    rect m2 $x_n [expr {$y + $side * 3.2}] [expr {$x_g + $end * 0.9}] [expr {$y + $side * 4.6}]
     if {$side > 0} {
-        rect m4 [expr {$xp - 12}] [expr {$row + 4.6}] [expr {$xp + 12}] -40
-        rect m4 [expr {$xn - 4.2}] [expr {$row + 4.6}] [expr {$xn + 4.2}] -47
-        stack 4 5 [expr {$xp - 11.5}] -39.7 [expr {$xp + 11.5}] -36.3
-        stack 4 5 [expr {$xn - 3.8}] -45.7 [expr {$xn + 3.8}] -42.3
+        rect m4 [expr {$x_s - 1.5}] [expr {$row + 4.6}] [expr {$x_s + 1.5}] -40
+        rect m4 [expr {$x_g - 0.9}] [expr {$row + 4.6}] [expr {$x_g + 0.9}] -47
+        stack 4 5 [expr {$x_s - 1.2}] -39.7 [expr {$x_s + 1.2}] -36.3
+        stack 4 5 [expr {$x_g - 0.8}] -45.7 [expr {$x_g + 0.8}] -42.3
     }
-    stack 2 4 [expr {$xp - 12}] [expr {$y + $side * 3.3}] [expr {$xp + 12}] [expr {$y + $side * 4.5}]
-    stack 2 4 [expr {$xn - 4.2}] [expr {$y + $side * 3.3}] [expr {$xn + 4.2}] [expr {$y + $side * 4.5}]
+    stack 2 4 [expr {$x_s - 1.5}] [expr {$y + $side * 3.3}] [expr {$x_s + 1.5}] [expr {$y + $side * 4.5}]
+    stack 2 4 [expr {$x_g - 0.8}] [expr {$y + $side * 3.3}] [expr {$x_g + 0.8}] [expr {$y + $side * 4.5}]
 }
-tag vdd m5 -108 -40 108 -36
-tag vss m5 -79.5 -46 278 -42
+tag vdd m5 [expr {-$supply_x - 1.5}] -40 [expr {$supply_x + 1.5}] -36
+tag vss m5 [expr {-$ground_x - 0.9}] -46 278 -42
 
 # path node shorts to vrf, under the rf_n side path-side devices
 set y -24
@@ -202,8 +224,8 @@ foreach s {1 3 5 7} {
     rect m3 [expr {$x + 1.5}] -33 [expr {$x + 3}] [expr {$y - 0.6}]
 }
 tag short_bb m1 [expr {[slot_x 1] + 4}] [expr {$y + 4.005}] [expr {[slot_x 7] + 8}] [expr {$y + 4.235}]
-rect m1 -78 [expr {$y + 4.515}] [expr {[slot_x 7] + 7}] [expr {$y + 4.95}]
-stack 1 4 -78 [expr {$y + 4.515}] -71.5 [expr {$y + 4.95}]
+rect m1 [expr {-$ground_x - 0.8}] [expr {$y + 4.515}] [expr {[slot_x 7] + 7}] [expr {$y + 4.95}]
+stack 1 4 [expr {-$ground_x - 0.8}] [expr {$y + 4.515}] [expr {-$ground_x + 0.8}] [expr {$y + 4.95}]
 tag vrf m3 -140 -33 140 -31
 
 # RF node bias resistors, rf_p and rf_n each dropped to its coupling capacitor
@@ -221,11 +243,10 @@ rect m1 137 -22.7 140.125 -20.8
 stack 1 3 137 -22.7 138.5 -20.8
 rect m3 137 -31 138.5 -20.8
 rect m4 143 [expr {-$row - 5.2}] 146 -48
-foreach x {-140 140} y {-30.05 -46.05} {
-    rect m1 $x $y [expr {$x > 0 ? 72 : -72}] [expr {$y + 0.35}]
+foreach end {-1 1} y {-30.05 -46.05} {
+    rect m1 [expr {$end * 140}] $y [expr {$end * ($ground_x - 0.8)}] [expr {$y + 0.35}]
+    stack 1 4 [expr {$end * $ground_x - 0.8}] $y [expr {$end * $ground_x + 0.8}] [expr {$y + 0.35}]
 }
-stack 1 4 -78 -30.05 -72 -29.7
-stack 1 4 72 -46.05 78 -45.7
 
 # RF coupling capacitors, seven columns of four units each
 foreach end {-1 1} top {rf_p rf_n} bottom {rfp rfn} {
