@@ -141,10 +141,10 @@ foreach side {1 -1} rf {rf_p rf_n} {
     rect via1 -$far [expr {$y + $side * 3.3}] $far [expr {$y + $side * 3.65}]
     rect m2 -$far [expr {$y + $side * 3.2}] $far [expr {$y + $side * 4.6}]
     if {$side > 0} {
-        rect m3 -146 [expr {$y + 5.2}] [expr {[slot_x 6] + 6}] [expr {$y + 8.2}]
+        tag $rf m3 -146 [expr {$y + 5.2}] [expr {[slot_x 6] + 6}] [expr {$y + 8.2}]
         stack 3 4 -146 [expr {$y + 5.3}] -143 [expr {$y + 8.1}]
     } else {
-        rect m3 [expr {[slot_x 0] - 6}] [expr {$y - 5.2}] 146 [expr {$y - 8.2}]
+        tag $rf m3 [expr {[slot_x 0] - 6}] [expr {$y - 5.2}] 146 [expr {$y - 8.2}]
         stack 3 4 143 [expr {$y - 5.3}] 146 [expr {$y - 8.1}]
     }
 }
