@@ -1,12 +1,6 @@
 # Gyrelle switch bank, placed and wired on the kit's device generators
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gyrelle_switch_bank.tcl
 
-# Coordinates are in um, with the origin at the middle of the gate-line
-# channel. The switch rows sit at y = +row (rf_p side) and -row (rf_n side),
-# each the mirror of the other, with the four gate lines in the channel
-# between them. The path capacitor array is above, the RF coupling capacitors
-# below.
-
+# um to Magic's 5 nm internal units
 proc u {x} { return [expr {round($x * 200)}] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -76,7 +70,8 @@ set coupling_column [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 
 load gyrelle_switch_bank
 snap internal
 
-# floorplan
+# Floorplan, in um from the middle of the gate-line channel. The rf_p switch
+# row sits at y = +row and the rf_n row is its mirror at -row.
 set row 8.3
 set pitch 17.15
 set lines {gq 3.75 gi 1.25 gqb -1.25 gib -3.75}

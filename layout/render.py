@@ -1,5 +1,4 @@
-# Generates doc/gyrelle_switch_bank.png from the built GDS
-# klayout -zz -r layout/render.py
+# Generates doc/gyrelle_switch_bank.png from the built GDS (klayout -zz -r layout/render.py)
 
 import os
 
@@ -11,7 +10,7 @@ view.load_layout("build/layout/gyrelle_switch_bank.gds")
 view.load_layer_props(f"{root}/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 view.max_hier()
 
-# Only the layers that show the floorplan; the cut and implant layers would
+# Only the layers that show the floorplan are drawn, since cuts and implants
 # turn an image this small into noise.
 shown = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 for layer in view.each_layer():
