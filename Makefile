@@ -31,6 +31,14 @@ build/layout/gyrelle_switch_bank.gds: layout/gyrelle_switch_bank.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { cat build/layout/magic.log; exit 1; }
 
+# its capacitance, with each transistor's fingers merged, for the simulations
+layout: build/layout/gyrelle_switch_bank.pex.spice
+build/layout/gyrelle_switch_bank.pex.spice: build/layout/gyrelle_switch_bank.gds layout/extract.tcl layout/pex.py circuits/gyrelle_switch_bank.spice
+	rm -f build/layout/gyrelle_switch_bank.merged.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	test -s build/layout/gyrelle_switch_bank.merged.spice || { cat build/layout/extract.log; exit 1; }
+	python3 layout/pex.py build/layout/gyrelle_switch_bank.merged.spice circuits/gyrelle_switch_bank.spice $@
+
 # the main job: the whole receiver at one corner
 receiver: setup rtl
 	signoff sim signoff/gyrelle.toml receiver --corner $(CORNER) --samples 0
@@ -69,11 +77,16 @@ test: setup
 	$(PYTHON_VENV)/bin/python -m pytest -q tests
 
 # what CI runs: build, unit tests, every sign-off configuration, open items
+# The CPU minutes are the user and system time of each signoff run's children.
 check: setup rtl layout test
 	status=0; \
+	mkdir -p build/cpu; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  /usr/bin/time -q -f "%e %U %S" -o build/cpu/$$name.txt signoff run $$config || status=1; \
+	  awk -v name=$$name '{printf "== %s: %.1f wall minutes, %.1f CPU minutes\n", name, $$1 / 60, ($$2 + $$3) / 60}' build/cpu/$$name.txt; \
 	done; \
+	cat build/cpu/*.txt | awk '{wall += $$1; cpu += $$2 + $$3} END {printf "== all signoff runs: %.1f wall minutes, %.1f CPU minutes\n", wall / 60, cpu / 60}'; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -91,20 +91,16 @@ end
 let duty_i_pct = high/tlo*100
 
 * slowest 10-90% edge of the gate lines
+* Each edge is timed from its own first crossing, since the divider's input
+* bias still drifts and the LO period is not yet exactly two clock periods.
 let edge = 0
 foreach line xbank.gi xbank.gib xbank.gq xbank.gqb
   meas tran t_low when v($line)=$&vlow rise=1 td=$&tlast > /dev/null
-  meas tran t_high when v($line)=$&vhigh rise=1 td=$&tlast > /dev/null
+  meas tran t_high when v($line)=$&vhigh rise=1 td=$&t_low > /dev/null
   let rise = t_high - t_low
-  if rise < 0
-    let rise = rise + tlo
-  end
   meas tran t_high when v($line)=$&vhigh fall=1 td=$&tlast > /dev/null
-  meas tran t_low when v($line)=$&vlow fall=1 td=$&tlast > /dev/null
+  meas tran t_low when v($line)=$&vlow fall=1 td=$&t_high > /dev/null
   let fall = t_low - t_high
-  if fall < 0
-    let fall = fall + tlo
-  end
   let edge = max(edge, max(rise, fall))
 end
 let edge_ps = edge*1e12
