@@ -67,10 +67,10 @@ path-ripple: setup
 
 # block benches at the corner crossings, outside CI
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_high_supply slow_low_passives fast_high_passives sf fs
-CROSSING_BENCHES := lo_path tia_loop tia_ac bias_loop dac comparator startup cosim
+CROSSING_BENCHES := core lo_path tia_loop tia_ac bias_loop dac comparator startup cosim
 crossings: setup rtl
 	for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --out build/crossings/$$corner || exit 1; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner || exit 1; \
 	done
 
 test: setup

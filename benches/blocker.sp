@@ -37,7 +37,14 @@ rport_n src_n rfn 50
 set num_threads=1
 
 save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(cal_done)
+* The calibration runs at ngspice's default trtol, which its comparator
+* decisions need, and the running LO at twice that, which costs a third less.
+* The stop is deleted before resuming, since its condition stays true.
+stop when time > $&t_lo
 run
+option trtol=14
+delete all
+resume
 
 let half = v(vdd)[0] / 2
 meas tran cal_done_at when v(cal_done)=$&half rise=1 > /dev/null

@@ -6,7 +6,10 @@ specification and the plan. They worked concrete cases by hand (headroom,
 range, stability and start-up at the worst corner, the logic's sequence, the
 CPU time of the longest run) and reported only faults they could show. Each
 finding below changed the plan. No limit was eased. A second reading of the
-plan, also without simulation, added the cases S1 to S3.
+plan, also without simulation, added the cases S1 to S3. The first whole
+receiver was then reviewed as it landed, by reading its netlists and benches
+and refitting its waveforms (R9 to R15), and the second version of the plan
+was read against the measured results (R16 to R20).
 
 The last column names the bench and corner that covers each finding, or its
 key in ``signoff/pending`` where the part is not built yet.
@@ -48,7 +51,8 @@ key in ``signoff/pending`` where the part is not built yet.
      - lvt core and tail, one tail device, VGS,n + VSG,p under 1.5 V at
        ss_cold, common mode referred to a replica half.
      - ``tia_stability``, ``tia_common_mode_stability``, ``startup`` and
-       ``supply_rejection`` at ss_cold, ``tia_ac`` prints ``tail_vds_v``
+       ``supply_rejection`` at ss_cold, and ``tia_tail_saturation``
+       (``tia_ac``, the tail's VDS less VDSAT) at every corner
    * - R4
      - The residual budget left out the DAC's mid-code DNL. With a 1.5 LSB
        heavy MSB, a -2.25 mV TIA offset and a -0.2 mV comparator offset,
@@ -68,9 +72,9 @@ key in ``signoff/pending`` where the part is not built yet.
      - The unit current is a filtered fraction of VDD forced across a
        res_high_po of Rf's width, so the step is a resistor ratio times that
        voltage. The forcing amplifier gets its own stability row.
-     - ``dac`` prints ``dac_step_mv`` at every corner; ``residual_offset``
-       at ss_cold and ff_hot; ``reference_stability`` (``tia_loop``) at every
-       corner
+     - ``dac_step`` (``dac``) at every corner; ``residual_offset`` at
+       ss_cold and ff_hot; ``reference_stability`` (``bias_loop``) at every
+       corner. The fraction of VDD was replaced by a bandgap (R10).
    * - R6
      - The DAC's supply sensitivity did not close the ripple budget (0.13 mV,
        37.7 dB).
@@ -118,12 +122,107 @@ key in ``signoff/pending`` where the part is not built yet.
        capacitors and the last buffer stage, with zero DRC errors, an LVS
        match and the gain and rejection rows on the extracted netlist at
        every corner.
-     - ``drawn_core`` in ``signoff/pending`` (the layout is not drawn yet)
+     - ``signoff/gyrelle_core.toml`` (DRC, LVS and ``core_edges``), and
+       the main configuration simulates the extracted core in every bench
    * - S3
      - The bias reference loop's stability was never measured. With 15
        degrees of margin at ff_hot it would ring on every supply step of the
        digital core, and every row would still pass.
      - moderate
-     - The reference loop's loop gain is measured with its real mirror loads
-       at every corner, against 45 degrees.
-     - ``reference_stability`` (``tia_loop``) at every corner
+     - The reference loops' loop gains are measured with their real mirror
+       loads at every corner, against 45 degrees.
+     - ``reference_stability`` (``bias_loop``) at every corner
+   * - R9
+     - Supply rejection missed in one draw (35.7 dB at ss_cold, I), and
+       where the ripple entered was never isolated. The I channel carried
+       four to six times the output common-mode ripple of the Q channel.
+     - serious
+     - ``path_ripple`` splits the supplies and reads the ripple at the path
+       and RF nodes: with the LO path quiet the path-node common mode falls
+       from 0.56 to 0.20 mV (I) at tt, and the RF nodes carry the same
+       common mode as the path nodes. The halves' Rf to Rin ratio now
+       matches about five times better by the kit's mismatch model (2p85
+       segments, Rin of nine).
+     - ``supply_rejection`` with the paired measurement (30 draws), and
+       ``make path-ripple``
+   * - R10
+     - The DAC step followed VDD (1.32 mV at ss_cold, 1.67 mV at ff_hot).
+     - moderate
+     - Current-mode bandgap on pnp_05v5 devices with an nmos-input
+       amplifier, forced across 20 segments of Rf's resistor.
+     - ``dac_step`` at every corner, ``bandgap_stability`` (``bias_loop``),
+       a bandgap current ratio in ``startup``
+   * - R11
+     - The signoff run took 64 minutes on eight cores, about 500 CPU
+       minutes.
+     - serious
+     - A receiver run was profiled, xtrtol 14 cuts a microsecond of running
+       LO by a third, settling is 0.2 us, and the idle pair runs one ripple
+       cycle.
+     - the CPU minutes that ``.ci/run`` prints, the profile in the design
+       notes
+   * - R12
+     - The last LO stage sat in the pre-driver cell, so the drawn core
+       would have left it schematic.
+     - moderate
+     - The last inverter of each phase is in ``gyrelle_switch_bank``, one
+       leaf cell.
+     - LVS of the core in ``signoff/gyrelle_core.toml``
+   * - R13
+     - ``lo_path`` loads the switch bank with an ideal 0.55 V source and an
+       ideal VRF.
+     - moderate
+     - The core's own bench, ``core``, loads it with the real TIAs and the
+       bias block.
+     - ``core_edges`` (``core``) at every corner
+   * - R14
+     - The initial offset was read 10 ns before reset release, on a common
+       mode 55 mV (tt) to 113 mV (ss_cold) short of its settled value.
+     - minor
+     - ``idle`` reads the initial offset at mid code just before the first
+       strobe, and prints how far the common mode stands there from its
+       value at the end of calibration.
+     - ``strobe_common_mode_error_mv`` (``idle``) at every corner
+   * - R15
+     - The ripple figure moved by 6.6 dB with the fit's baseline order.
+     - serious
+     - The ripple is fitted on the difference of two runs of one draw; every
+       fitted figure is refitted with the baseline one order either side
+       and with the window 0.2 us later.
+     - pytest cases of the measurement, ``make refit``
+   * - R16
+     - The CPU budget did not close at 11 CPU minutes a microsecond of
+       running LO.
+     - serious
+     - As R11, with the budget stated from the measured rate.
+     - the CPU minutes that ``.ci/run`` prints
+   * - R17
+     - Common-mode feedback on the tail cannot remove the path nodes'
+       common mode, which the halves' ratio mismatch turns differential.
+     - serious
+     - Confirmed by an AC run at tt: with the feedback, 1.5% more Rf on one
+       side turns 0.116 of the path common mode into differential output,
+       against 0.092 in the first-cut TIA. The ratio mismatch is cut instead
+       (Rin of nine segments, Rf of ten).
+     - ``supply_rejection``, ``tia_common_mode_ripple``
+   * - R18
+     - The supply-rejection terms added to exactly 40 dB with no margin.
+     - serious
+     - Every term is budgeted at the output. The path-node common mode
+       stays over its 0.1 mV budget (0.48 mV at tt), and the matching
+       carries the margin.
+     - ``supply_rejection`` and the terms in ``make path-ripple``
+   * - R19
+     - With a common-mode feedback loop inside, the old common-mode break
+       no longer measured that loop.
+     - moderate
+     - ``tia_loop`` breaks the feedback loop at its own point and keeps the
+       self-bias loop's break at the gates; ``tia_ac`` runs a supply step.
+     - ``tia_common_mode_stability``, ``tia_self_bias_stability``
+   * - R20
+     - The calibration table added to 57 clocks while the logic raises
+       CAL_DONE on the 56th edge.
+     - minor
+     - The design notes give the schedule by clock edge (56), and the
+       margin to the first CLK2X edge is printed and held.
+     - ``calibration_margin`` (``idle``) at every corner

@@ -92,6 +92,33 @@ Windows sampled differently for I and Q
    receiver at tt then gave 0.12 degree and 0.05 dB (22.42 and 22.47 dB),
    and an image rejection of 50 dB (``receiver``, nominal).
 
+Gate-line load three times the estimate
+   With the last stage moved into the switch bank and drawn, each gate
+   line carried about 195 fF in the first drawing, against 60 fF of wire
+   estimate, and the slowest edge at ss_cold was 86.6 ps (``core``,
+   extracted). Most of it is the 52-finger inverter's own drain and
+   finger-to-finger capacitance, with full-length buses and metal 4 supply
+   plates over the inverters. The buses were shortened, the supply joins
+   moved beside the inverters and the last stage grown to 100/330, which
+   gave 174 fF a line and 78.3 ps (80.2 and 78.7 ps on the way).
+
+Gate-line falls slow when slow and hot
+   The crossing run at ss_cold and 85 C gave 84.2 ps on the extracted core,
+   against 80 ps, from the falls (rises 78.5 ps). The pre-driver's second
+   stage sets the last stage's input edge. Trials at that crossing
+   (``core``, one copy of the tree each): pmos 40 to 56 um, 80.5 ps; 72 um,
+   81.6 ps, because the larger pmos loads the first stage and slows the
+   rises; 72 um with a 12 um first-stage nmos, 81.9 ps; 56 um pmos and a
+   30 um nmos, 75.0 ps, with the complementary lines crossing at 0.06 V
+   there and 0.25 V at ff_hot. The last is kept.
+
+Edge timing wrapped with the ideal period
+   ``lo_path`` timed an edge's 10% and 90% crossings from the same
+   reference time and wrapped a negative result with the LO period. At
+   20 ns the divider's input bias is still settling and the period is 2 to
+   5 ps short, so one rise read about 5.7 ps slow. ``core`` and ``lo_path``
+   now time each edge from its own first crossing.
+
 Baseband
 --------
 
@@ -186,6 +213,82 @@ Noise estimate blocked by the RF coupling capacitors
    capacitance with a short AC run and resonates it out with a noiseless
    bench inductor, which gives 18.1 dB at tt, near the architecture's estimate of
    19 dB.
+
+Common-mode feedback sensed at the gates
+   The feedback senses the gate common mode of each TIA through 2 Mohm
+   resistors (bypassed by 1 pF), compares a 1/40 copy of a half's nmos
+   with a reference from the tail line, and drives the tail gate. Sensed
+   at the outputs, the loop held them at their set point while Cc was
+   still charging through Rf, and 2 us after the supply ramp the TIAs drew
+   25%, 6% and 68% of their current at tt, ss_cold and ff_hot
+   (``startup``); with a 500 kohm and 5 pF network on the tail node it
+   started no better. Gate sensing starts at 1.005, 1.085 and 0.998. The
+   gates sit above the outputs by the DAC's standing current times Rf,
+   about 24 mV at mid code, so a copy device at the output level ran the
+   tails at 1.30 mA instead of 1.0 mA. Note that gate sensing holds the
+   gate common mode, so the path nodes' common mode still reaches the
+   outputs and turns differential through the halves' mismatch (R17).
+
+Common-mode feedback through the tail is slow
+   From the tail gate to the output common mode the phase lags 30 degrees
+   at 2.5 MHz and 90 degrees at 6.3 MHz, and the first loop had -68
+   degrees of margin at tt (``tia_loop``). Slowed to 48 degrees with 51 pF
+   on the tail gate, it cut the 2 MHz ripple only 1.4 times, and at ss_cold
+   it made the output common mode worse (4 mV), because the tail gate then
+   followed the tail node through its gate-drain capacitance. With the
+   mirror at L = 2 the loop had 58.7 degrees at ss_cold, and L = 1 gave
+   75.6. 50 kohm gate-sense resistors cut the differential loop gain to
+   36.0 dB at ff_hot; 2 Mohm keeps 40.4 dB.
+
+Attempts at the 1 mV output common-mode ripple (ss_cold, ``tia_ac``)
+   Before the feedback, 1.76 mV. The slow loop with 51 pF on the tail
+   gate, 1.26 mV. Wider tails at 51 pF, 1.29 mV (3200/1), 1.44 mV (4800/1)
+   and 1.84 mV (3200/2), worse because the gate-drain capacitance grows
+   with the device. Tail-node sensing through 5 pF, 0.64 mV with 66 to 70
+   degrees of margin, but the start-up failed. Gate sensing with a 9x
+   mirror, 0.60 mV, kept (0.34 and 0.31 mV at tt and ff_hot).
+
+Rin and Rf matching
+   The path nodes' common-mode ripple reaches the differential output
+   through the mismatch of Rf over Rin between the halves. Rin and Rf are
+   now 2p85 segments (four times the area of the 1p41 segments of the same
+   value), and Rin is three branches of three segments. By the kit's
+   mismatch model (sheet resistance only) the ratio's spread per half falls
+   from 0.67% to 0.14%. The TIA's figures did not move (``tia_ac``,
+   ``tia_loop``, every corner).
+
+Bandgap pfets starved at ss_cold
+   The first bandgap used pfet_01v8 8/4 branch sources. At ss and -40 C
+   their threshold is 1.17 V, so the gate line fell to 0.25 V, the
+   amplifier ran out of range, and its inputs sat 8 mV apart. The branch
+   sources and amplifier loads are lvt.
+
+Bandgap's false operating point
+   With the pnps off, both branches are plain resistors and the amplifier
+   sees no error at any current. A temperature sweep at tt settled at
+   vbg = 0.19 V at -40 C, and with equal R2 a +5 mV amplifier offset
+   settled at 0.204 V at ss_cold. R2b is one 20 um unit shorter than R2a,
+   which tilts the amplifier towards more current; offsets up to +12 mV
+   then gave no false state at the three corners. A copy of the start-up
+   deck without the kick device gave a bandgap current ratio of 6e-5, so
+   the start-up circuit is needed; with it the ratio is 1.000.
+
+Attempts at the DAC step (tt, ss_cold, ff_hot, ``dac``)
+   The vdd fraction gave 1.496, 1.319 and 1.665 mV. The bandgap with the
+   old pmos-then-nmos mirror chain gave 1.489, 1.450 and 1.521 mV (at
+   ss_cold the DAC diode's drain sat at 0.41 V against 0.88 V). A 3 um
+   copy device against a 12 um one gave 1.340, 1.253 and 1.400 mV, because
+   the models bin by width; four fingers of the copy's width gave 1.501,
+   1.492 and 1.512 mV. Upsized for mismatch, 1.4985, 1.4852 and
+   1.5161 mV. Five seeds at tt give 1.456 to 1.527 mV, set mostly by the
+   bandgap amplifier's offset (about 1% of vbg a mV).
+
+Negative pclm at ss_cold
+   A pfet_01v8 1 um wide and 8 um or longer, and one 0.42/20, falls in a
+   model bin whose pclm is negative at ss and -40 C. ngspice's model check
+   reports it as fatal, and the ``ng_nomodcheck`` that signoff sets hides
+   it. The DAC units, their diodes and the start-up loads were such
+   devices; they are now 2 um wide or 10 um long.
 
 Calibration logic and comparators
 ---------------------------------
