@@ -27,12 +27,13 @@ save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
 + v(xdut.dac_i5) v(xdut.dac_i4) v(xdut.dac_i3) v(xdut.dac_i2) v(xdut.dac_i1) v(xdut.dac_i0)
 + v(xdut.dac_q5) v(xdut.dac_q4) v(xdut.dac_q3) v(xdut.dac_q2) v(xdut.dac_q1) v(xdut.dac_q0)
 
-* The calibration runs at ngspice's default trtol, which its comparator
-* decisions need, and the running LO at twice that, which costs a third less.
-* The stop is deleted before resuming, since its condition stays true.
+* The calibration runs at ngspice's default trtol and the running LO at twice
+* that, which costs a third less. With the logic's XSPICE devices present,
+* ngspice sets trtol from xtrtol whenever an analysis starts or resumes. The
+* stop is deleted before resuming, since its condition stays true.
 stop when time > $&t_lo
 run
-option trtol=14
+set xtrtol=14
 delete all
 resume
 let half = v(vdd)[0] / 2

@@ -32,12 +32,13 @@ rport_n src_n rfn 50
 set num_threads=1
 
 save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
-* The calibration runs at ngspice's default trtol, which its comparator
-* decisions need, and the running LO at twice that, which costs a third less.
-* The stop is deleted before resuming, since its condition stays true.
+* The calibration runs at ngspice's default trtol and the running LO at twice
+* that, which costs a third less. With the logic's XSPICE devices present,
+* ngspice sets trtol from xtrtol whenever an analysis starts or resumes. The
+* stop is deleted before resuming, since its condition stays true.
 stop when time > $&t_lo
 run
-option trtol=14
+set xtrtol=14
 delete all
 resume
 
