@@ -5,8 +5,11 @@ Gyrelle receiver small-signal gain at 2 MHz offset, alone and with a -3 dBm bloc
 .include $ROOT/benches/gyrelle_env.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
+* Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
+* less, and at the default 1e-3 a trim code moved by one with the time step.
+.option reltol=1e-5
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_blocker_settle=0.2u t_extra=0
+.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_blocker_settle=0.5u t_extra=0
 .param ripple=0 f_ripple=2e6
 .param offset_in_band=2e6 offset_blocker=40e6
 .param incident_in_band=5m
@@ -37,13 +40,12 @@ rport_n src_n rfn 50
 set num_threads=1
 
 save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(cal_done)
-* The calibration runs at ngspice's default trtol and the running LO at twice
-* that, which costs a third less. With the logic's XSPICE devices present,
-* ngspice sets trtol from xtrtol whenever an analysis starts or resumes. The
-* stop is deleted before resuming, since its condition stays true.
+* The LO runs at the default reltol and trtol: at trtol 14 the blocked gain
+* scattered by 0.2 dB from one window to the next. The stop is deleted before
+* resuming, since its condition stays true.
 stop when time > $&t_lo
 run
-set xtrtol=14
+option reltol=1e-3
 delete all
 resume
 

@@ -53,6 +53,9 @@ xcomparator_q tia_qp tia_qn swap strobe comp_q vdd vss gyrelle_comparator
 .control
 set num_threads=1
 option klu
+* The comparators decide on a millivolt or less; at the default reltol the
+* trim codes moved by up to two with the time step.
+option reltol=1e-5
 tran 0.1n 6.5u 0 2n
 
 let half = 0.5 * v(vdd)[0]

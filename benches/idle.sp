@@ -5,6 +5,9 @@ Gyrelle receiver idle, port terminated: calibration, then the LO running with 10
 .include $ROOT/benches/gyrelle_env.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
+* Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
+* less, and at the default 1e-3 a trim code moved by one with the time step.
+.option reltol=1e-5
 
 .param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=0.5u t_extra=0
 .param ripple=10m f_ripple=2e6
@@ -27,12 +30,13 @@ save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
 + v(xdut.dac_i5) v(xdut.dac_i4) v(xdut.dac_i3) v(xdut.dac_i2) v(xdut.dac_i1) v(xdut.dac_i0)
 + v(xdut.dac_q5) v(xdut.dac_q4) v(xdut.dac_q3) v(xdut.dac_q2) v(xdut.dac_q1) v(xdut.dac_q0)
 
-* The calibration runs at ngspice's default trtol and the running LO at twice
-* that, which costs a third less. With the logic's XSPICE devices present,
-* ngspice sets trtol from xtrtol whenever an analysis starts or resumes. The
-* stop is deleted before resuming, since its condition stays true.
+* The LO runs at the default reltol and at twice the default trtol, which
+* costs a third less. With the logic's XSPICE devices present, ngspice sets
+* trtol from xtrtol whenever an analysis starts or resumes. The stop is
+* deleted before resuming, since its condition stays true.
 stop when time > $&t_lo
 run
+option reltol=1e-3
 set xtrtol=14
 delete all
 resume

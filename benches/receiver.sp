@@ -5,6 +5,9 @@ Gyrelle receiver at 450 MHz LO, tones at 2 and 40 MHz offset
 .include $ROOT/benches/gyrelle_env.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
+* Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
+* less, and at the default 1e-3 a trim code moved by one with the time step.
+.option reltol=1e-5
 
 .param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_extra=0
 .param ripple=0 f_ripple=2e6
@@ -32,12 +35,13 @@ rport_n src_n rfn 50
 set num_threads=1
 
 save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
-* The calibration runs at ngspice's default trtol and the running LO at twice
-* that, which costs a third less. With the logic's XSPICE devices present,
-* ngspice sets trtol from xtrtol whenever an analysis starts or resumes. The
-* stop is deleted before resuming, since its condition stays true.
+* The LO runs at the default reltol and at twice the default trtol, which
+* costs a third less. With the logic's XSPICE devices present, ngspice sets
+* trtol from xtrtol whenever an analysis starts or resumes. The stop is
+* deleted before resuming, since its condition stays true.
 stop when time > $&t_lo
 run
+option reltol=1e-3
 set xtrtol=14
 delete all
 resume
