@@ -290,6 +290,50 @@ Negative pclm at ss_cold
    it. The DAC units, their diodes and the start-up loads were such
    devices; they are now 2 um wide or 10 um long.
 
+Drawn core
+----------
+
+The switch bank is drawn by ``layout/gyrelle_switch_bank.tcl`` from the
+kit's Magic device generators: the four path capacitors as 16 columns of
+20 units interleaved ABCD DCBA twice, two mirrored rows of eight switches
+with the four gate lines on metal 2 between them, each last-stage inverter
+at the end of the row it drives, and the generators' guard rings. It is
+472,290 um2 (about 546 by 865 um). ``signoff/gyrelle_core.toml`` holds its
+DRC, LVS and the ``core_edges`` row on ``core``, a bench that drives it
+from the real divider and pre-drivers and loads it with the real TIAs and
+bias block.
+
+First drawing's DRC and LVS
+   Via enclosure failed in both decks: the vias had no metal margin, the
+   generator's 0.23 um source and drain strips are narrower than a via1,
+   and a growth step inverted boxes given top-down. The short_bb line also
+   sat 0.125 um from its guard ring. LVS found rf_n open (29 nets against
+   28), because its drop started 0.1 um short of its via.
+
+One MOSFET a finger
+   Magic extracts each finger as a transistor, so the core came out with
+   764 MOSFETs against the schematic's 28, and ``core`` took 119 s of
+   ngspice at tt against 7.9 s on the schematic. Every whole-receiver bench
+   would have simulated about three times the devices. ``make layout`` now
+   also extracts the core with ``ext2spice merge aggressive``, which gives
+   one transistor with M fingers, and ``layout/pex.py`` adds mult=M, since
+   in the kit's models copies made with m share one mismatch draw and mult
+   sizes it for the whole device. Both configurations simulate that
+   netlist (their ``extracted`` key), and signoff checks it against the
+   schematic. ``core`` at tt then gave 66.09 ps, 0.482 V, 14.59 ohm and
+   152.6 pF, against 66.84 ps, 0.492 V, 14.59 ohm and 152.6 pF one finger
+   at a time.
+
+Path capacitance counted twice over each unit
+   The extraction carries about 6.6 pF on each path node against 50 fF of
+   wire estimate. About 6.5 pF of it is metal 4 over metal 3 inside every
+   capacitor unit (about 82 fF a unit), which the kit's Magic technology
+   counts beside the MIM capacitance itself; the real wiring is about
+   130 fF. The path capacitance therefore reads 4.6% high in the extracted
+   benches, and the path pole about 4% low, which leaves the extracted
+   40 MHz rejection slightly optimistic (about 0.3 dB by the pole's
+   slope). The RF nodes carry 2.25 pF of the same kind.
+
 Calibration logic and comparators
 ---------------------------------
 
@@ -388,6 +432,37 @@ Attempt 3, filtered tail line, vrf at its value, 5 us reset
    where ss_cold leaves room, and finding how the LO supply reaches the
    path nodes' common mode (0.23 mV at ff_hot with vrf settled).
 
+Where the ripple enters
+   ``path_ripple`` runs the LO path, the switch bank, the TIAs, the DACs at
+   mid code and the bias without the logic, each group on its own supply,
+   quiet and then with 10 mV at 2 MHz, and fits the ripple at the path
+   nodes, the RF nodes, vrf and the outputs on the difference (``make
+   path-ripple``). At tt with the first-cut TIA, all supplies rippled, the
+   path nodes carried 0.56 mV (I) and 0.48 mV (Q) of common mode and the
+   outputs 3.6 and 4.9 mV; with the LO path quiet, 0.20 and 0.28 mV at the
+   path nodes and 0.72 and 1.97 mV at the outputs. The path nodes'
+   differential ripple was 0.011 uV, and the differential output 15 uV
+   either way, which the DAC at mid code (32 units on one side, 31 on the
+   other) sets. With the common-mode feedback the path nodes carried 0.48
+   and 0.41 mV, and the RF nodes 0.47 mV, the same as the path nodes: the
+   LO path's share enters by way of the switches, most likely as channel
+   charge that the gate swing (vdd) sets, and spreads over all four path
+   capacitors and both RF nodes. No run in this draw showed the I channel
+   carrying several times the Q channel's ripple. The split with the TIAs
+   quiet and the bias rippled is not useful, since the tail reference
+   lines are filtered against the supply that the TIAs no longer share.
+   The path-node common mode stays over its 0.1 mV budget. What was mended
+   is the conversion to differential: the Rf to Rin ratio of the halves
+   (see "Rin and Rf matching").
+
+Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
+   With Rin and Rf of 2p85 segments, Rin of nine, the common-mode feedback
+   and the bandgap reference, ``idle`` at ss_cold with five seeds gave
+   45.3 to 60.8 dB (47.2, 48.5, 45.3, 48.0, 48.5 dB on the worse channel of
+   each seed; ``signoff sim``, xtrtol 14 throughout and reltol 1e-3, so the
+   residual offsets of that run are not quoted). The nominal draw at tt
+   gave 58.1 and 58.4 dB (xtrtol 28 run) and 58.3 and 58.5 dB at 14.
+
 Measurement
 -----------
 
@@ -416,6 +491,17 @@ Ripple from two runs of one draw
    (order 5 moved the same figure by +7.7 and -6.0 dB), so the refits use
    orders 0 and 2. The residual offset and the power are taken from the
    quiet run over the same window.
+
+Blocked gain scattered at trtol 14
+   With the running LO at xtrtol 14, the gain under the -3 dBm blocker
+   moved by 0.1 to 0.2 dB from one 1 us window to the next, 0.1 us apart
+   (tt, 0.8 us after the blocker starts), while the gain alone held within
+   0.003 dB. At 7 the same windows moved smoothly, by 0.04 dB over 0.2 us
+   (first-cut TIA). The blocker deck keeps the default trtol. With the
+   common-mode feedback the blocked gain also drifted for about half a
+   microsecond after the blocker started (trtol 14, so the figure is only
+   indicative), so the blocked window starts 0.5 us after the blocker
+   instead of 0.2 us, which adds 0.3 us of running LO to each blocker run.
 
 Co-simulated logic cannot run twice in one ngspice
    The first version of the paired ``idle`` deck ran the ripple case after
@@ -545,5 +631,82 @@ Trials to cut the cost of the running LO
    Against the run at 3.5, xtrtol 14 moved the gains by 0.03 dB (a tenth of
    the margin is 0.25 dB), the rejection by 0.08 dB (1.07 dB) and the image
    rejection by 0.2 dB (1.8 dB), while 7 moved the image rejection by
-   2.8 dB. xtrtol 14 is set in ``signoff/gyrelle.toml`` and cuts the
-   iterations of a microsecond of running LO by a third, to 205,000.
+   2.8 dB. It cuts the iterations of a microsecond of running LO by a
+   third, to 205,000. xtrtol 28 went too far: the receiver's gains fell by
+   0.25 dB and its I/Q error reached 1.3 degrees (a later netlist, so only
+   roughly comparable).
+
+   The receiver and idle decks raise xtrtol to 14 when the LO starts, with
+   a ``stop``, ``set xtrtol=14`` and ``resume``: ngspice applies xtrtol
+   whenever an analysis starts or resumes, so ``option trtol`` alone was
+   undone at the resume (the iteration count did not move). A short copy
+   then took 82,594 iterations against 82,658 with 14 throughout. The
+   blocker deck keeps 7 (see "Blocked gain scattered at trtol 14").
+
+Comparator decisions at the default reltol
+   The ``cosim`` bench, whose stand-in plant has an exactly known ideal
+   code, ended 2 codes off at ff_hot with xtrtol 14 and at tt with 7, and
+   a stop and resume in the middle of a run at 7 moved both codes again.
+   In its trajectory at ff_hot the first search decided -3.25 mV (with the
+   stand-in's comparator offset) as positive. The latches decide on a
+   millivolt while their nodes swing by volts, and at reltol 1e-3 the
+   tolerance is about 1.8 mV. With reltol 1e-5 the codes were the ideal
+   27 and 38 at both trtol values, at every locked corner and at every
+   crossing; 1e-4 was still one code off at xtrtol 14. In a receiver copy
+   at tt the calibration ended on codes 32 and 32 at 1e-3 and 31 and 31
+   at 1e-4 and 1e-5. The whole-receiver decks therefore run until the LO
+   starts at reltol 1e-5 (35,000 iterations against 25,000) and then
+   return to 1e-3 (the LO's iteration rate was the same afterwards), and
+   ``cosim`` runs at 1e-5 throughout. Residual offsets from runs before
+   this change may carry a code of numerical error.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow and the locked corners do not reach, with
+``make crossings`` (``benches/crossings.toml``, nominal draw, the drawn core
+extracted). The crossings are slow hot (ss, 1.62 V, 85 C, high R and C),
+fast hot at low supply (ff, 1.62 V, 85 C, low), fast cold at high supply
+(ff, 1.98 V, -40 C, low), slow transistors with low passives (ss, 1.62 V,
+-40 C, low), fast transistors with high passives (ff, 1.98 V, 85 C, high),
+and sf and fs at 1.8 V and 27 C. The first run of that table found the
+gate-line falls at 84.2 ps when slow and hot, which was mended in the
+pre-driver (see "Gate-line falls slow when slow and hot"); the table is the
+run after the fix, and ``cosim`` was run again after the change of reltol
+(see "Comparator decisions at the default reltol").
+
+==============================  ======  ======  ======  ======  ======  ======  ======  ===========
+figure                          ss hot  ff hot  ff      ss      ff      sf      fs      budget
+                                        1.62 V  cold    low RC  high RC
+==============================  ======  ======  ======  ======  ======  ======  ======  ===========
+core: slowest edge (ps)         75.0    66.0    47.4    71.1    57.2    62.0    57.9    80
+core: line crossing (V)         0.06    0.14    0.10    0.00    0.26    0.04    0.12    below 1.0
+core: pair resistance (ohm)     23.0    17.4    9.5     15.4    13.8    13.6    15.8    25
+core: path pole (MHz)           6.87    9.28    10.44   9.55    7.80    8.72    8.45    10.5 ff_hot
+lo_path: I/Q error (deg)        1.57    0.72    0.39    0.28    0.88    0.31    1.22    2
+lo_path: LO power (mW)          9.31    9.60    14.36   9.04    15.43   11.53   11.72
+tia_loop: phase margin (deg)    98.7    101.5   99.7    99.4    100.2   99.4    99.5    45
+tia_loop: loop gain (dB)        41.84   40.39   42.13   42.41   40.40   42.02   41.32   40
+tia_loop: CMFB margin (deg)     68.2    70.8    67.9    71.6    67.7    67.4    68.8    45
+tia_loop: self-bias (deg)       110.4   123.4   111.1   112.0   111.4   110.9   111.6   45
+tia_ac: pole (MHz)              5.41    8.61    9.33    9.52    5.30    7.02    6.97
+tia_ac: CM ripple (mV)          0.39    0.32    0.34    0.79    0.36    0.36    0.32    1
+tia_ac: tail margin (V)         0.37    0.52    0.59    0.065   0.90    0.39    0.58    0.05
+bias_loop: bandgap (deg)        76.5    76.5    69.6    69.2    76.2    72.5    74.4    45
+bias_loop: references (deg)     82.7    85.3    75.9    79.3    81.2    80.5    82.1    45
+dac: step (mV)                  1.500   1.493   1.485   1.487   1.506   1.495   1.501   1.35-1.65
+dac: mid-code DNL (LSB)         -0.02   -0.01   -0.02   -0.03   -0.02   -0.02   -0.02   0.5
+dac: ripple (mV)                0.010   0.004   0.004   0.005   0.006   0.008   0.006   0.03
+comparator: decision (ns)       1.44    0.86    1.14    2.64    0.79    0.93    1.70    20
+startup: current ratio, worst   1.019   1.001   1.003   1.021   1.004   1.007   1.005   0.9-1.1
+cosim: codes (ideal 27, 38)     27 38   27 38   27 38   27 38   27 38   27 38   27 38
+==============================  ======  ======  ======  ======  ======  ======  ======  ===========
+
+Every block works and meets its budgets at every crossing, so no crossing
+case is kept as a row. The thinnest margins are the TIA tail's saturation
+with slow transistors and low passives (65 mV against 50 mV), the pair
+resistance when slow and hot (23.0 against 25 ohm) and the TIA loop gain at
+the fast crossings (40.4 against 40 dB). The line crossing is the highest
+voltage at which complementary gate lines cross; near 0 V they cross with a
+few picoseconds between the windows.
