@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl layout receiver sim test check refit path-ripple crossings clean
+.PHONY: all setup rtl layout picture receiver sim test check refit path-ripple crossings clean
 
 all: rtl layout
 
@@ -39,18 +39,22 @@ build/layout/gyrelle_switch_bank.pex.spice: build/layout/gyrelle_switch_bank.gds
 	test -s build/layout/gyrelle_switch_bank.merged.spice || { cat build/layout/extract.log; exit 1; }
 	python3 layout/pex.py build/layout/gyrelle_switch_bank.merged.spice circuits/gyrelle_switch_bank.spice $@
 
+# the layout picture in doc/, from the built GDS
+picture: build/layout/gyrelle_switch_bank.gds
+	klayout -zz -r layout/render.py
+
 # the main job: the whole receiver at one corner
-receiver: setup rtl
+receiver: setup rtl layout
 	signoff sim signoff/gyrelle.toml receiver --corner $(CORNER) --samples 0
 
 # one bench at one corner: make sim BENCH=idle CORNER=ss_cold
-sim: setup rtl
+sim: setup rtl layout
 	signoff sim signoff/gyrelle.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # every fitted figure again with other baseline orders and a window 0.2 us
 # later, on runs made 0.2 us longer (outside CI, about 45 CPU-minutes)
 REFIT_BENCHES := receiver blocker idle
-refit: setup rtl
+refit: setup rtl layout
 	for bench in $(REFIT_BENCHES); do \
 	  out=build/refit/$$bench; \
 	  signoff sim signoff/gyrelle.toml $$bench --corner $(CORNER) --samples 0 --at t_extra=0.2e-6 --out $$out || exit 1; \
@@ -59,7 +63,7 @@ refit: setup rtl
 
 # supply ripple at the path nodes and TIA outputs, with every supply group
 # rippled and then the LO path, the TIAs and the bias each left quiet
-path-ripple: setup
+path-ripple: setup layout
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --out build/path_ripple/all
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_lo=0 --out build/path_ripple/lo_quiet
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_baseband=0 --out build/path_ripple/baseband_quiet
@@ -68,7 +72,7 @@ path-ripple: setup
 # block benches at the corner crossings, outside CI
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_high_supply slow_low_passives fast_high_passives sf fs
 CROSSING_BENCHES := core lo_path tia_loop tia_ac bias_loop dac comparator startup cosim
-crossings: setup rtl
+crossings: setup rtl layout
 	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner || exit 1; \
 	done

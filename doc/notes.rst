@@ -455,6 +455,19 @@ Where the ripple enters
    is the conversion to differential: the Rf to Rin ratio of the halves
    (see "Rin and Rf matching").
 
+Differential ripple at the path nodes of the drawn core
+   With the extracted core in place of the schematic, ``path_ripple`` at
+   tt gave 6.6 uV (I) and 2.3 uV (Q) of differential ripple at the path
+   nodes for 10 mV, against 0.011 uV on the schematic and a budget of
+   1.6 uV, and 46 and 32 uV at the outputs (the common mode was unchanged,
+   0.55 mV). The nominal ``idle`` at tt fell from 58 dB to 48.9 and
+   52.1 dB. The extraction shows the middle nodes of the two switch rows
+   coupled differently to the gate lines that close them (4.6 and 3.2 fF
+   in the rf_p row, 4.0 and 3.8 fF in the rf_n row), so the channel charge
+   that the gate swing sets splits differently between the halves; this
+   was read from the extracted netlist, not isolated by a run. The wiring
+   of the two rows to the gate lines is the place to mend it.
+
 Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    With Rin and Rf of 2p85 segments, Rin of nine, the common-mode feedback
    and the bandgap reference, ``idle`` at ss_cold with five seeds gave

@@ -10,20 +10,21 @@ SystemVerilog logic trims each TIA's output offset with a 6-bit current DAC.
 The receiver shares its 1.8 V supply with the digital core.
 
 ```
-            CLK2X ──► divider ──► LO buffers ──┐ LOI LOQ LOIB LOQB (50%, quadrature)
-                       ▲ lo_en       ▲ lo_en    ▼
- RFP ─┤├─┬─────────────────────► AND-gate switch bank ── BB_IP BB_QP BB_IN BB_QN
- RFN ─┤├─┤ VRF (0.4 V)                 │ path caps, shorted to VRF by short_bb
-         bias ── VRF, IREF             ├─ Rin ─┤├─ TIA I ──┬──► OUTIP OUTIN
-                                       └─ Rin ─┤├─ TIA Q ──┼──► OUTQP OUTQN
-                        DAC I, DAC Q ──► TIA summing nodes │
-                 swap ─► comparators ◄─────────────────────┘
+            CLK2X ──► divider ──► LO pre-drivers ──┐ (lo_en gates both)
+                                                   ▼
+ RFP ─┤├─┬──────────────────► drawn core: last LO stage, AND-gate switches, path caps
+ RFN ─┤├─┤ VRF (0.4 V)                 │ BB_IP BB_QP BB_IN BB_QN, shorted to VRF by short_bb
+         bias ── VRF, bandgap IREF     ├─ Rin ─┤├─ TIA I + CMFB ──┬──► OUTIP OUTIN
+                                       └─ Rin ─┤├─ TIA Q + CMFB ──┼──► OUTQP OUTQN
+                        DAC I, DAC Q ──► TIA summing nodes       │
+                 swap ─► comparators ◄───────────────────────────┘
  CLKCAL RST_N ──► calibration logic ──► dac_i dac_q swap strobe short_bb lo_en ──► CAL_DONE
 ```
 
-The design is a first cut that works at the typical corner. It is schematic
-only: no block is drawn yet, and every figure below comes from a transistor
-simulation of the schematic with estimated wire loads.
+The switch bank, with its path capacitors and the last LO stage, is drawn in
+Magic (`layout/`) and every bench simulates its extracted capacitance. The
+other blocks are schematic, simulated with junction areas and estimated wire
+loads.
 
 ## Results
 
@@ -89,9 +90,20 @@ make check           # unit tests, then signoff run on every configuration in si
 
 `make sim BENCH=idle CORNER=ss_cold` runs one bench at one corner.
 
+`make receiver` takes about TIME_RECEIVER of one core at tt. Longer runs
+that CI does not make, with their results in `doc/notes.rst`:
+
+```
+make refit           # every fitted figure again with other baseline orders and a later window
+make path-ripple     # supply ripple at the path and RF nodes, each supply group left quiet in turn
+make crossings       # block benches at the corner crossings
+make picture         # doc/gyrelle_switch_bank.png from the built layout
+```
+
 The project needs these tools on the PATH: ngspice 45 (with XSPICE and
-d_cosim), Icarus Verilog, Yosys, Python 3.11, GNU make, the SKY130 PDK under
-`$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of
+d_cosim), Icarus Verilog, Yosys, Magic, Netgen, Python 3.11, GNU make, GNU
+time, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
+(KLayout's Python module only for the picture). Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -101,7 +113,8 @@ everything that failed is on the pending list.
 |---|---|
 | circuits/ | one hand-written subcircuit a block, gyrelle_rx.spice on top, gyrelle_cal.spice for the logic's co-simulation and its output buffers |
 | rtl/ | calibration logic and its d_cosim wrapper |
-| benches/ | ngspice testbenches and the measurement script |
-| signoff/ | gyrelle.toml, the copied limits file, the pending list |
-| tests/ | pytest for the measurement code, with its hand-written cases |
-| doc/ | design review, design notes |
+| layout/ | the Magic script of the drawn core, its extraction for simulation, the picture's script |
+| benches/ | ngspice testbenches, the measurement script, the script that runs a deck twice on one draw, the crossings configuration |
+| signoff/ | gyrelle.toml (the receiver), gyrelle_core.toml (the drawn core), the copied limits file, the pending list |
+| tests/ | pytest for the measurement code, with its hand-written cases, and the planted faults |
+| doc/ | design review, design notes, the layout picture |
