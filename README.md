@@ -90,7 +90,8 @@ make check           # unit tests, then signoff run on every configuration in si
 
 `make sim BENCH=idle CORNER=ss_cold` runs one bench at one corner.
 
-`make receiver` takes about TIME_RECEIVER of one core at tt. Longer runs
+`make receiver` takes about ten minutes of one core at tt (569 s of CPU
+in a clean clone of commit 93560d6, with other runs on the machine). Longer runs
 that CI does not make, with their results in `doc/notes.rst`:
 
 ```
