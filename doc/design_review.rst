@@ -143,8 +143,8 @@ key in ``signoff/pending`` where the part is not built yet.
        common mode as the path nodes. The halves' Rf to Rin ratio now
        matches about five times better by the kit's mismatch model (2p85
        segments, Rin of nine).
-     - ``supply_rejection`` with the paired measurement (30 draws), and
-       ``make path-ripple``
+     - ``supply_rejection`` with the paired measurement (30 draws, open in
+       ``signoff/pending``), and ``make path-ripple``
    * - R10
      - The DAC step followed VDD (1.32 mV at ss_cold, 1.67 mV at ff_hot).
      - moderate
@@ -209,9 +209,11 @@ key in ``signoff/pending`` where the part is not built yet.
      - The supply-rejection terms added to exactly 40 dB with no margin.
      - serious
      - Every term is budgeted at the output. The path-node common mode
-       stays over its 0.1 mV budget (0.48 mV at tt), and the matching
-       carries the margin.
-     - ``supply_rejection`` and the terms in ``make path-ripple``
+       stays over its 0.1 mV budget (0.48 mV at tt), which the matching
+       was to absorb; on the drawn core the path nodes' differential ripple
+       is also over its budget (6.6 uV against 1.6 uV).
+     - ``supply_rejection``, open in ``signoff/pending``, and the terms in
+       ``make path-ripple``
    * - R19
      - With a common-mode feedback loop inside, the old common-mode break
        no longer measured that loop.

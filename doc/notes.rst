@@ -468,6 +468,25 @@ Differential ripple at the path nodes of the drawn core
    was read from the extracted netlist, not isolated by a run. The wiring
    of the two rows to the gate lines is the place to mend it.
 
+The paired difference is noisy on the extracted core
+   On the schematic core the difference of the two runs, averaged over
+   each LO period, is a 12 uV sine with 1 uV rms left after the fit. On the
+   extracted core it carries 11 to 48 uV rms of broadband residue between
+   LO periods, and the fitted tone of the nominal draw at tt scattered from
+   23 to 90 uV with the simulator's settings: 48.9 and 52.1 dB with the
+   decks as they are, 50.9 and 56.2 dB with xtrtol 14 and reltol 1e-3
+   throughout, 44.0 and 49.6 dB with xtrtol 7 throughout, 44.9 and 46.6 dB
+   with the reltol change alone. Runs on copies of the tree isolated it: the
+   schematic core with its switches written as 5 um fingers with m=26 was
+   clean (11.8 and 12.7 uV, 0.9 uV rms), and the extracted core kept the
+   residue with only its capacitors to ground and vdd (48 and 41 uV rms)
+   and without those to vdd (21 and 46 uV rms). The extraction couples the
+   floating middle nodes (61 fF) and the gate lines to the path nodes, so
+   the charge that each window moves follows picosecond timing, and the
+   two runs' different time steps no longer cancel. The next steps are a
+   tighter tolerance for the LO phase of ``idle`` or a larger ripple with
+   its linearity shown, and the layout's row symmetry.
+
 Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    With Rin and Rf of 2p85 segments, Rin of nine, the common-mode feedback
    and the bandgap reference, ``idle`` at ss_cold with five seeds gave
