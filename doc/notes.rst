@@ -494,6 +494,18 @@ Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    each seed; ``signoff sim``, xtrtol 14 throughout and reltol 1e-3, so the
    residual offsets of that run are not quoted). The nominal draw at tt
    gave 58.1 and 58.4 dB (xtrtol 28 run) and 58.3 and 58.5 dB at 14.
+   The CI ``signoff run`` of commit 729edc8, on the extracted core, gave
+   30 values from 33.0 to 60.9 dB, 8 of them under 40 dB (33.0 dB at tt
+   sample 3, I), and an earlier run, stopped before it finished, 39.0 dB
+   for tt sample 1 (I), where this run gave 35.9 dB. The two runs had the
+   same circuits, but Magic listed the extracted capacitors in another
+   order in each clone, which changes ngspice's sums at rounding level;
+   that alone moved the figure by 3 dB. Sorting the extracted netlist in
+   ``layout/pex.py`` would make the runs repeatable, and is not done yet. The
+   row stays in ``signoff/pending``. What is left is set by the drawn
+   core's differential path ripple and by the scatter of the paired
+   difference on the extracted core (both above); the schematic core's
+   five ss_cold draws all met it.
 
 Measurement
 -----------
@@ -691,6 +703,37 @@ Comparator decisions at the default reltol
    return to 1e-3 (the LO's iteration rate was the same afterwards), and
    ``cosim`` runs at 1e-5 throughout. Residual offsets from runs before
    this change may carry a code of numerical error.
+
+Minutes of each bench, second cut
+   Wall minutes of each run in the CI ``signoff run`` of commit 729edc8 on
+   a clean clone, eight runs sharing eight cores, each on one thread (from
+   the times of its files). The whole check took 55.7 minutes; the two
+   signoff runs used 365 CPU minutes (``gyrelle`` 48.2 wall and 357 CPU
+   minutes, ``gyrelle_core`` 6.7 and 8.5), against the aim of 240.
+
+   ==========  ====  ===============  =============
+   bench       runs  minutes per run  total minutes
+   ==========  ====  ===============  =============
+   idle        18    10.1 to 11.8     199
+   blocker     3     24.1 to 27.0     78
+   receiver    8     7.3 to 9.6       67
+   comparator  9     0.3              2.8
+   lo_hold     3     0.8              2.4
+   dac         8     0.3              2.2
+   lo_path     3     0.4              1.1
+   cosim       1     0.8              0.8
+   startup     3     0.1              0.4
+   tia_loop    3     0.1              0.2
+   bias_loop   3     under 0.1        0.1
+   tia_ac      3     under 0.1        0.1
+   noise       3     under 0.1        0.1
+   ==========  ====  ===============  =============
+
+   A receiver run fell from 14 to 16 minutes to 7 to 10, with 0.1 us less
+   running LO. Each idle sample is now two runs of 0.7 us of running LO
+   instead of one of 1.3 us. The blocker runs stay at the default trtol
+   and gained 0.3 us of settling, so they are the longest runs and set the
+   tail of the check. ``make receiver`` took 569 CPU seconds at tt.
 
 Crossed corners
 ---------------
