@@ -301,3 +301,49 @@ def test_blocker_drop_holds_with_the_baseline_order_and_a_later_window(tmp_path)
     # a drop of 0.07 dB against 1 dB: a tenth of the margin is 0.09 dB
     assert len(changes) == 3
     assert max(changes) < 0.09
+
+
+# path-node ripple
+
+def test_path_ripple_reads_each_node_in_microvolts_for_10_mv(tmp_path, capsys):
+    # 20 mV of ripple on one supply, so every figure is halved to its 10 mV value
+    t_lo, f = 50e-9, 2e6
+    quiet_time = uneven_time(0, 0.8e-6, seed=5)
+    ripple_time = uneven_time(0, 0.8e-6, seed=9)
+
+    def nodes(time, scale):
+        wave = scale * np.sin(2 * np.pi * f * (time - t_lo)) * (time > t_lo)
+        residue = lo_residue(time)
+        columns = {"time": time, "v(vrf)": 0.4 + 20e-6 * wave + residue}
+        for name, level in (("bb_ip", 0.4), ("bb_in", 0.4), ("bb_qp", 0.4), ("bb_qn", 0.4)):
+            columns[f"v({name})"] = level + residue
+        columns["v(bb_ip)"] += 1e-3 * wave + 2e-6 * wave
+        columns["v(bb_in)"] += 1e-3 * wave
+        columns["v(bb_qp)"] += 0.5e-3 * wave
+        columns["v(bb_qn)"] += 0.5e-3 * wave
+        columns["v(outip)"] = 0.55 + 5e-3 * wave + 50e-6 * wave
+        columns["v(outin)"] = 0.55 + 5e-3 * wave
+        columns["v(outqp)"] = 0.55 + 2e-3 * wave
+        columns["v(outqn)"] = 0.55 + 2e-3 * wave
+        columns["v(xswitch.rf_p)"] = 0.4 + 1e-3 * wave
+        columns["v(xswitch.rf_n)"] = 0.4 + 1e-3 * wave
+        return columns
+
+    write_bench(tmp_path, "path_ripple_quiet", {}, nodes(quiet_time, 0.0))
+    rippled = nodes(ripple_time, 1.0)
+    rippled["v(supply_lo)"] = 1.8 + 0.02 * np.sin(2 * np.pi * f * (ripple_time - t_lo)) * (ripple_time > t_lo)
+    rippled["v(supply_bb)"] = 1.8 * np.ones_like(ripple_time)
+    rippled["v(supply_bias)"] = 1.8 * np.ones_like(ripple_time)
+    write_bench(tmp_path, "path_ripple_ripple", {}, rippled)
+    with open(tmp_path / "path_ripple.params", "w") as handle:
+        handle.write(f"f_ripple {f!r}\nwindow_start {t_lo + 0.2e-6!r}\nwindow_stop {t_lo + 0.7e-6!r}\n")
+    figures = {name: values[0] for name, values in figures_of(capsys, ["path_ripple", "--dir", str(tmp_path)]).items()}
+    assert figures["path_common_i_uv"] == pytest.approx(500.5, rel=2e-3)
+    assert figures["path_differential_i_uv"] == pytest.approx(1.0, rel=2e-2)
+    assert figures["path_common_q_uv"] == pytest.approx(250.0, rel=2e-3)
+    assert figures["output_differential_i_uv"] == pytest.approx(25.0, rel=5e-3)
+    assert figures["output_common_q_uv"] == pytest.approx(1000.0, rel=2e-3)
+    assert figures["rf_common_uv"] == pytest.approx(500.0, rel=2e-3)
+    assert figures["vrf_uv"] == pytest.approx(10.0, rel=1e-2)
+    os.remove(tmp_path / "path_ripple_ripple.dat")
+    assert measure.main(["path_ripple", "--dir", str(tmp_path)]) == 1
