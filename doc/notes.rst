@@ -734,6 +734,10 @@ Minutes of each bench, second cut
    instead of one of 1.3 us. The blocker runs stay at the default trtol
    and gained 0.3 us of settling, so they are the longest runs and set the
    tail of the check. ``make receiver`` took 569 CPU seconds at tt.
+   Outside CI, one ``path_ripple`` pair took about 10 minutes at tt (four
+   in ``make path-ripple``), a ``core`` run about 0.2 minutes a corner,
+   the crossing runs of one corner about 3 minutes on three cores, and
+   ``make refit`` three whole-receiver runs of about 10 to 27 minutes.
 
 Crossed corners
 ---------------
