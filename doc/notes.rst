@@ -540,10 +540,10 @@ Refits of the fitted figures
    Runs at tt made 0.2 us longer (``--at t_extra=0.2e-6``, as ``make
    refit`` does), on the schematic core before it was drawn, were refitted
    with the baseline one order lower and higher and with the window 0.2 us
-   later. Receiver (xtrtol 14 for the LO): the gains moved by at most
+   later. Receiver (xtrtol 14 throughout): the gains moved by at most
    0.009 dB, the 40 MHz rejection by 0.006 dB, the I/Q error by 0.06 degree
    and the image rejection by 1.6 dB (a tenth of the margins: 0.25 dB,
-   1.07 dB, none, 2.09 dB). Blocker (trtol 7): the drop moved by 0.004,
+   1.07 dB, none, 2.09 dB). Blocker (trtol 7, 0.2 us after the blocker): the drop moved by 0.004,
    0.058 and 0.039 dB, against a tenth of its margin of about 0.1 dB.
    Idle (trtol 7, straight-line baseline): the ripple figures moved by
    0.03 to 0.04 dB, the residual offsets by 0.03 mV. The pytest cases hold
