@@ -51,8 +51,8 @@ xrefsink cmout nref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=
 .ends gyrelle_tia_cmfb
 
 * Input coupling and feedback, apart from the amplifier so that a testbench
-* can break the loops at the gates. Rin and Rf are made of one 2p85 segment,
-* so the gain holds over corners and temperature. Rin is three branches of
+* can break the loops at the gates. Rin and Rf are built from the same 2p85
+* segment, so the gain holds over corners and temperature. Rin is three branches of
 * three segments, so that it matches between the halves as well as Rf's ten:
 * the path nodes' common-mode ripple reaches the outputs through the Rf to Rin
 * mismatch of the halves.

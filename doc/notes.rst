@@ -248,6 +248,18 @@ Attempts at the 1 mV output common-mode ripple (ss_cold, ``tia_ac``)
    degrees of margin, but the start-up failed. Gate sensing with a 9x
    mirror, 0.60 mV, kept (0.34 and 0.31 mV at tt and ff_hot).
 
+TIA common mode rises slowly at the start of each receiver run
+   Read from the quiet ``idle`` runs of the CI ``signoff run`` of commit
+   729edc8 (nominal draws): the TIA outputs' common mode starts near 0 V
+   (0.004 to 0.016 V at 1 us), reaches 0.48 to 0.51 V at 4.9 us, just
+   before RST_N is released, and settles at 0.54 to 0.60 V. At the first
+   strobe (5.65 us) it stands 0.08, 4.6 and 0.7 mV from its settled value
+   at tt, ss_cold and ff_hot (``strobe_common_mode_error_mv``), so the
+   ss_cold decisions start on a common mode that is still moving, while the
+   residual offset meets its row there (2.93 mV at worst). The low start
+   was not probed; the operating point with the path nodes floating, which
+   the first cut showed, is the first suspect.
+
 Rin and Rf matching
    The path nodes' common-mode ripple reaches the differential output
    through the mismatch of Rf over Rin between the halves. Rin and Rf are
