@@ -275,6 +275,33 @@ def path_ripple(tables, params, degree=1, delay=0.0):
     return figures
 
 
+def model_gain(tables, params, degree=2, delay=0.0):
+    """Transistor conversion gain for the model's agreement, and the output offset that
+    the running LO adds at mid code.
+
+    The window is one cycle of the tone, in the place of the idle bench's, so the offset
+    shift includes the same part of the coupling capacitors' tail as the residual offset.
+    Over one cycle a quadratic baseline held the gain within 0.02 dB of the 1 us fit at tt.
+    """
+    table = tables["model_gain"]
+    time = column(table, "time")
+    start, stop = window(params, "window", delay)
+    offset = params["offset_in_band"]
+    source = differential(table, "v(src_p)", "v(src_n)") / 2
+    incident, _ = fit_tones(time, source, start, stop, [params["f_lo"] + offset], degree=0, resampled=False)
+    figures = []
+    shifts = []
+    for channel in ("i", "q"):
+        output = differential(table, f"v(out{channel}p)", f"v(out{channel}n)")
+        tone, _ = fit_tones(time, output, start, stop, [offset], degree)
+        figures.append((f"transistor_gain_{channel}_db", db(abs(tone[0]) / abs(incident[0]))))
+        # LO held, then running: the window spans whole cycles of the tone
+        held = window_mean(time, output, params["t_lo"] - 0.2e-6, params["t_lo"])
+        running = window_mean(time, output, start, stop)
+        shifts.append(("lo_offset_shift_mv", 1e3 * (running - held)))
+    return [("transistor_gain_db", figures[0][1])] + figures + shifts
+
+
 def refit(function, tables, params, delay=0.2e-6):
     """Each fitted figure again with the baseline one order lower and higher, and with the
     windows 0.2 us later.
@@ -296,6 +323,7 @@ def refit(function, tables, params, delay=0.2e-6):
 # each bench's figures, the tables it reads and its parameter file, in the run's folder
 BENCHES = {"receiver": (receiver, ["receiver"], "receiver"),
            "blocker": (blocker, ["blocker"], "blocker"),
+           "model_gain": (model_gain, ["model_gain"], "model_gain"),
            "idle": (idle, ["quiet/idle", "ripple/idle"], "quiet/idle"),
            "path_ripple": (path_ripple, ["path_ripple_quiet", "path_ripple_ripple"], "path_ripple")}
 

@@ -347,3 +347,40 @@ def test_path_ripple_reads_each_node_in_microvolts_for_10_mv(tmp_path, capsys):
     assert figures["vrf_uv"] == pytest.approx(10.0, rel=1e-2)
     os.remove(tmp_path / "path_ripple_ripple.dat")
     assert measure.main(["path_ripple", "--dir", str(tmp_path)]) == 1
+
+
+# transistor gain for the model
+
+def model_gain_case(tmp_path, gain_i, gain_q, shift_i, shift_q, incident=0.005):
+    # the LO starts at 6.3 us and the outputs step by the LO's offset shift
+    time = uneven_time(5.9e-6, 7.5e-6)
+    running = time >= 6.3e-6
+    source = incident * np.sin(2 * np.pi * (F_LO + IN_BAND) * time) * running
+    out_i = (gain_i * incident * np.sin(2 * np.pi * IN_BAND * time) + shift_i) * running - 0.004
+    out_q = (gain_q * incident * np.cos(2 * np.pi * IN_BAND * time) + shift_q) * running + 0.007
+    columns = {
+        "time": time,
+        "v(src_p)": source, "v(src_n)": -source,
+        "v(outip)": 0.55 + out_i / 2, "v(outin)": 0.55 - out_i / 2,
+        "v(outqp)": 0.56 + out_q / 2, "v(outqn)": 0.56 - out_q / 2,
+    }
+    params = {"f_lo": F_LO, "offset_in_band": IN_BAND, "t_lo": 6.3e-6,
+              "window_start": 6.5e-6, "window_stop": 7.5e-6}
+    write_bench(tmp_path, "model_gain", params, columns)
+
+
+@pytest.mark.parametrize("gain_i, gain_q", [(12.0, 6.0), (6.0, 12.0)])
+def test_model_gain_and_lo_offset_shift(tmp_path, capsys, gain_i, gain_q):
+    model_gain_case(tmp_path, gain_i, gain_q, shift_i=0.0015, shift_q=-0.0008)
+    figures = figures_of(capsys, ["model_gain", "--dir", str(tmp_path)])
+    assert figures["transistor_gain_db"] == pytest.approx([20 * math.log10(gain_i)], abs=0.01)
+    assert figures["transistor_gain_q_db"] == pytest.approx([20 * math.log10(gain_q)], abs=0.01)
+    assert figures["lo_offset_shift_mv"] == pytest.approx([1.5, -0.8], abs=0.01)
+
+
+def test_model_gain_without_the_lo_start_fails(tmp_path, capsys):
+    model_gain_case(tmp_path, 10.0, 10.0, 0.0, 0.0)
+    params = measure.read_params(tmp_path / "model_gain.params")
+    del params["t_lo"]
+    with pytest.raises(KeyError):
+        measure.model_gain({"model_gain": measure.read_table(tmp_path / "model_gain.dat")}, params)
