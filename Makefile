@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl layout picture receiver sim test check refit path-ripple crossings clean
+.PHONY: all setup rtl logic layout picture receiver sim test check refit path-ripple crossings clean
 
 all: rtl layout
 
@@ -22,6 +22,10 @@ rtl: build/rtl/gyrelle_cal.vvp
 build/rtl/gyrelle_cal.vvp: rtl/gyrelle_cal.sv rtl/gyrelle_cal_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s gyrelle_cal_cosim -o $@ rtl/gyrelle_cal_cosim.sv rtl/gyrelle_cal.sv
+
+# the logic's own testbench and reset test, in Icarus
+logic:
+	sh benches/logic.sh
 
 # drawn core, from its Magic script
 layout: build/layout/gyrelle_switch_bank.gds
