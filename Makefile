@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl logic layout picture receiver sim test check refit path-ripple crossings clean
+.PHONY: all setup rtl logic layout picture receiver sim test check refit path-ripple crossings recalibration clean
 
 all: rtl layout
 
@@ -81,20 +81,34 @@ crossings: setup rtl layout
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner || exit 1; \
 	done
 
+# operation with a -28 dBm carrier at the LO, then 5 us of reset and a second
+# calibration (outside CI, about 40 CPU-minutes a corner)
+recalibration: setup rtl layout
+	signoff sim benches/long.toml recalibration --corner $(CORNER) --samples 0 --out build/long/recalibration_$(CORNER)
+
 test: setup
 	$(PYTHON_VENV)/bin/python -m pytest -q tests
 
 # what CI runs: build, unit tests, every sign-off configuration, open items
-# The CPU minutes are the user and system time of each signoff run's children.
+# The configurations run side by side, since the drawn core's checks are
+# mostly single-threaded. The CPU minutes are the user and system time of
+# each signoff run's children.
 check: setup rtl layout test
-	status=0; \
-	mkdir -p build/cpu; \
+	rm -rf build/cpu && mkdir -p build/cpu
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  /usr/bin/time -q -f "%e %U %S" -o build/cpu/$$name.txt signoff run $$config || status=1; \
+	  ( /usr/bin/time -q -f "%e %U %S" -o build/cpu/$$name.txt signoff run $$config > build/cpu/$$name.log 2>&1; \
+	    echo $$? > build/cpu/$$name.status ) & \
+	done; \
+	wait
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/cpu/$$name.log; \
+	  test "$$(cat build/cpu/$$name.status)" = 0 || status=1; \
 	  awk -v name=$$name '{printf "== %s: %.1f wall minutes, %.1f CPU minutes\n", name, $$1 / 60, ($$2 + $$3) / 60}' build/cpu/$$name.txt; \
 	done; \
-	cat build/cpu/*.txt | awk '{wall += $$1; cpu += $$2 + $$3} END {printf "== all signoff runs: %.1f wall minutes, %.1f CPU minutes\n", wall / 60, cpu / 60}'; \
+	cat build/cpu/*.txt | awk '{cpu += $$2 + $$3; if ($$1 > wall) wall = $$1} END {printf "== all signoff runs: %.1f wall minutes, %.1f CPU minutes\n", wall / 60, cpu / 60}'; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
