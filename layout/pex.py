@@ -22,12 +22,18 @@ def main(argv):
     merged, schematic, output = argv[1:4]
     cell = "gyrelle_switch_bank"
     body = []
+    capacitors = []
     for line in open(merged):
         if line.startswith("X"):
             line = re.sub(r" M=(\d+)$", r" m=\1 mult=\1", line.rstrip()) + "\n"
             body.append(line)
         elif line.startswith("C"):
-            body.append(line)
+            _, first, second, value = line.split("$")[0].split()
+            capacitors.append((min(first, second), max(first, second), value))
+
+    # Magic lists the capacitors in another order in every clone, which moved the
+    # paired supply-ripple runs by dB, so they are written sorted and renumbered.
+    body += [f"C{index} {first} {second} {value}\n" for index, (first, second, value) in enumerate(sorted(capacitors))]
     devices = sum(1 for line in body if "fet" in line)
     if devices == 0 or not any(line.startswith("C") for line in body):
         sys.exit(f"{merged}: no transistors or no capacitance extracted")

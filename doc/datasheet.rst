@@ -1,0 +1,125 @@
+Gyrelle receiver front end
+==========================
+
+Gyrelle is a self-calibrating mixer-first receiver front end for a sub-GHz
+microcontroller radio on SKY130. The RF port drives a double-balanced 4-path
+filter whose switches are AND gates: each path capacitor reaches the RF node
+through two series nfet_01v8_lvt devices driven by quadrature 50% clocks, so
+a path conducts only while both gates are high and the four paths sample in
+non-overlapping 25% windows. Two AC-coupled inverter TIAs amplify the I and
+Q path voltages. At every reset, synthesisable logic trims each TIA's output
+offset with a 6-bit current DAC by two successive-approximation searches, the
+second with the comparator inputs swapped. The receiver runs from the 1.8 V
+supply that the digital core also uses, and holds a 1 dB blocking point of
+-3 dBm or better 40 MHz away from the LO.
+
+.. code-block:: text
+
+               CLK2X ──► divider ──► LO pre-drivers ──┐ (lo_en gates both)
+                                                      ▼
+    RFP ─┤├─┬──────────────────► drawn core: last LO stage, AND-gate switches, path caps
+    RFN ─┤├─┤ VRF (0.4 V)                 │ BB_IP BB_QP BB_IN BB_QN, shorted to VRF by short_bb
+            bias ── VRF, bandgap IREF     ├─ Rin ─┤├─ TIA I + CMFB ──┬──► OUTIP OUTIN
+                                          └─ Rin ─┤├─ TIA Q + CMFB ──┼──► OUTQP OUTQN
+                           DAC I, DAC Q ──► TIA summing nodes       │
+                    swap ─► comparators ◄───────────────────────────┘
+    CLKCAL RST_N ──► calibration logic ──► dac_i dac_q swap strobe short_bb lo_en ──► CAL_DONE
+
+Pins
+----
+
+=========================  ========  =========  ===========================================  =========================================================
+Pin                        Type      Direction  Allowed range                                Function
+=========================  ========  =========  ===========================================  =========================================================
+VDD                        supply    input      1.62 to 1.98 V                               shared with the digital core
+VSS                        ground    input      0 V
+RFP, RFN                   analog    input      100 ohm differential source, up to -3 dBm    RF port, AC-coupled on chip (51 pF each), biased to VRF
+CLK2X                      clock     input      CMOS, 0 to VDD, 600 to 900 MHz               twice the LO; AC-coupled self-biased input stage
+CLKCAL                     clock     input      CMOS, 0 to VDD, 10 MHz                       calibration clock
+RST_N                      digital   input      CMOS, low for at least 5 us                  active-low reset; its release starts a calibration
+OUTIP, OUTIN, OUTQP, OUTQN analog    output     1 pF load each, common mode about 0.55 V     baseband outputs, I and Q
+CAL_DONE                   digital   output     CMOS, 50 fF load                             high once the trim codes are applied and the LO runs
+=========================  ========  =========  ===========================================  =========================================================
+
+Operating conditions
+--------------------
+
+==========================  =========  =========  =========  ====================================================
+Condition                   Min        Typ        Max        Note
+==========================  =========  =========  =========  ====================================================
+Supply voltage VDD          1.62 V     1.8 V      1.98 V     10 mV of ripple at 2 MHz in the supply rejection row
+Temperature                 -40 C      27 C       85 C
+LO frequency                300 MHz               450 MHz    characterised at 450 MHz
+CLK2X frequency             600 MHz               900 MHz    50 ps edges through 50 ohm in every testbench
+CLKCAL frequency                       10 MHz                CAL_DONE on the 56th edge
+RST_N low time              5 us
+RF source impedance                    100 ohm               differential
+==========================  =========  =========  =========  ====================================================
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C)
+and ff_hot (1.98 V, 85 C, low R and C). Mismatch uses five fixed seeds at
+every corner for the offset and the supply rejection and five at tt for the
+image rejection.
+
+Electrical characteristics
+--------------------------
+
+All receiver figures are at a 450 MHz LO with a 100 ohm differential
+source. Extracted core means a whole-receiver testbench in ngspice with the
+drawn switch bank simulated from its extracted capacitance and every other
+block as its transistor schematic with estimated wire loads. Schematic
+means a block testbench with its real neighbours as loads. Model means the
+Python model with its parameters taken from block testbenches at the same
+corner in the same run.
+
+.. include:: characteristics.rst
+
+Calibration
+-----------
+
+The logic runs the sequence below on both channels in parallel. Each
+decision sets the trial bit, allows two clocks to settle and strobes the
+comparator on the fourth. The final code is the rounded mean of the two
+searches, which cancels the comparator's own offset.
+
+=================  ================  ==========================================
+Step               Clocks            State
+=================  ================  ==========================================
+Reset released     4                 LO held low, path nodes shorted to VRF, DAC at mid code
+First search       24                six decisions of four clocks
+Swap               2                 comparator inputs exchanged, decision inverted
+Second search      24                six decisions
+Average            2                 (first + second + 1) / 2 applied to the DAC
+Release            1                 short_bb off, lo_en on, CAL_DONE high
+=================  ================  ==========================================
+
+CAL_DONE rises on the 56th CLKCAL edge after RST_N is released, 5.55 us
+with a 10 MHz clock. RST_N must stay low for at least 5 us, so that a
+carrier present before the reset has decayed from the coupling capacitors
+before the first comparison.
+
+Typical curves
+--------------
+
+The curves are drawn by ``make plots`` from the recorded model parameters of
+a tt run, with the transistor points of the recorded runs drawn on the same
+axes and labelled with their source.
+
+.. image:: gain_vs_offset.png
+
+.. image:: blocker_gain_drop.png
+
+.. image:: residual_offset.png
+
+Layout
+------
+
+The drawn core, gyrelle_switch_bank, holds the last LO inverter of each
+phase, the 16 AND-gate switches, the four 145 pF path capacitors as an
+interleaved common-centroid array, the RF coupling capacitors and bias
+resistors, and the four short_bb switches. It is drawn by one Magic script
+from the PDK's device generators, measures 472,290 um2 (about 546 by
+865 um), passes the PDK's KLayout DRC deck and Magic's full rules with no
+error, and matches its schematic in netgen LVS.
+
+.. image:: gyrelle_switch_bank.png
