@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl layout picture receiver sim test check refit path-ripple crossings clean
+.PHONY: all setup rtl layout picture receiver sim flow test check refit path-ripple crossings clean
 
 all: rtl layout
 
@@ -50,6 +50,10 @@ receiver: setup rtl layout
 # one bench at one corner: make sim BENCH=idle CORNER=ss_cold
 sim: setup rtl layout
 	signoff sim signoff/gyrelle.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# calibration logic through the stock OpenROAD flow, run in build/flow
+flow:
+	python3 flow/run.py --out build/flow
 
 # every fitted figure again with other baseline orders and a window 0.2 us
 # later, on runs made 0.2 us longer (outside CI, about 45 CPU-minutes)
