@@ -398,6 +398,56 @@ Calibration schedule
    56      short_bb off, lo_en on, CAL_DONE high
    ======  =====================================================
 
+Logic testbench
+   ``logic`` (``benches/logic.sh``) runs the RTL in Icarus against two
+   behavioural plant channels (``benches/gyrelle_cal_plant.sv``): a TIA
+   offset, 63 DAC steps with their own DNL, 250 ns of settling after each
+   code change, and a comparator that decides on the rising edge of strobe
+   with an offset that keeps its sign against the swapped inputs. It runs
+   92 calibrations (12 chosen cases, among them the mid-code ties, the range
+   ends and offsets of 60 and 120 mV beyond them, and 80 drawn from a
+   fixed-seed generator) and 16 reset tests, with RST_N pulled low in the
+   settling clocks, in each search, at the swap, the average and the apply
+   step, just after CAL_DONE, and off the clock edges. Every output is
+   checked at both clock edges and on every change, and an unknown value
+   counts as a failure. It prints ``failures = 0`` on the RTL and takes
+   about a second.
+
+   The bench accepts exactly the code that a correct swap and average gives
+   on the drawn plant, and prints how far that lands from the code whose
+   output is nearest zero (``code_error_max = 2``). The two differ because
+   the average cancels the comparator offset exactly only on a linear DAC.
+   In one drawn case (number 60, I) the DNL reaches 0.4 LSB with a 4.79 mV
+   comparator offset, and the logic ends on 26 where the nearest code is 28.
+   Nine other slips tried on scratch copies (the I decision alone left
+   uninverted, the mean without its +1, release on the 57th edge, an early
+   strobe, swap kept after release, mid code 31, a synchronous reset, the
+   first or the last bit left unresolved) each gave from 33 to 6,399
+   failures. The planted fault leaves both decisions uninverted after the
+   swap and gives 184.
+
+False unknowns from ``$isunknown``
+   The first run of the logic testbench counted 22,684 unknown samples on
+   outputs that were all known. In Icarus 13, ``$isunknown`` on a
+   concatenation inside an automatic task called from several processes
+   kept returning an earlier result. The bench tests the reduction XOR
+   against ``1'bx`` instead.
+
+Logic flow
+   ``flow`` (``flow/run.py``) takes ``rtl/gyrelle_cal.sv`` through the
+   stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and
+   fast (ff, -40 C, 1.95 V) Liberty, 30% utilisation, 0.1 ns repair margins
+   and a 5% derate in the SDC, and times the routed database in OpenSTA
+   with each corner loaded on its own and the flow's parasitics. The first
+   configuration gave 0 route violations, 77.57 ns of setup slack (output
+   paths against their 20 ns budget) and 0.131 ns of hold slack (comp_q
+   into dac_q[2] at the fast corner, behind a delay buffer that the flow
+   inserted), with 257 cells and 34 registers, in about 4 minutes on three
+   cores. Without the derate the slow corner read 77.69 and 0.626 ns, so
+   the derate is applied. Synthesis merges lo_en and cal_done into one
+   register, because they share their reset and load condition. The GDS
+   has not been through KLayout's DRC or LVS.
+
 Supply rejection
 ----------------
 
