@@ -55,24 +55,17 @@ vnear_n src_n 0 sin(0 {-incident_in_band} {f_lo+offset_in_band} {t_lo})
 rport_p src_p rfp 50
 rport_n src_n rfn 50
 
-* the receiver's blocks, as gyrelle_rx connects them, each on its own sense source for its power
-vsense_divider vdd vdd_divider 0
-vsense_lobuf vdd vdd_lobuf 0
-vsense_switch vdd vdd_switch 0
-vsense_bias vdd vdd_bias 0
-vsense_tia vdd vdd_tia 0
-vsense_dac vdd vdd_dac 0
-vsense_comparator vdd vdd_comparator 0
-xdivider clk2x lo_en lo_i lo_ib lo_q lo_qb vdd_divider 0 gyrelle_divider
-xlobuf lo_i lo_ib lo_q lo_qb lo_en drive_i drive_ib drive_q drive_qb vdd_lobuf 0 gyrelle_lo_buffer
-xswitch rfp rfn vrf drive_i drive_ib drive_q drive_qb short_bb bb_ip bb_qp bb_in bb_qn vdd_switch 0 gyrelle_switch_bank
-xbias rst_n vrf bias_tail bias_dac bias_cascode vdd_bias 0 gyrelle_bias
-xtia_i bb_ip bb_in outip outin sum_ip sum_in bias_tail vdd_tia 0 gyrelle_tia
-xdac_i dac_i5 dac_i4 dac_i3 dac_i2 dac_i1 dac_i0 sum_ip sum_in bias_dac bias_cascode vdd_dac 0 gyrelle_offset_dac
-xcomp_i outip outin swap strobe comp_i vdd_comparator 0 gyrelle_comparator
-xtia_q bb_qp bb_qn outqp outqn sum_qp sum_qn bias_tail vdd_tia 0 gyrelle_tia
-xdac_q dac_q5 dac_q4 dac_q3 dac_q2 dac_q1 dac_q0 sum_qp sum_qn bias_dac bias_cascode vdd_dac 0 gyrelle_offset_dac
-xcomp_q outqp outqn swap strobe comp_q vdd_comparator 0 gyrelle_comparator
+* the receiver's blocks, as gyrelle_rx connects them
+xdivider clk2x lo_en lo_i lo_ib lo_q lo_qb vdd 0 gyrelle_divider
+xlobuf lo_i lo_ib lo_q lo_qb lo_en drive_i drive_ib drive_q drive_qb vdd 0 gyrelle_lo_buffer
+xswitch rfp rfn vrf drive_i drive_ib drive_q drive_qb short_bb bb_ip bb_qp bb_in bb_qn vdd 0 gyrelle_switch_bank
+xbias rst_n vrf bias_tail bias_dac bias_cascode vdd 0 gyrelle_bias
+xtia_i bb_ip bb_in outip outin sum_ip sum_in bias_tail vdd 0 gyrelle_tia
+xdac_i dac_i5 dac_i4 dac_i3 dac_i2 dac_i1 dac_i0 sum_ip sum_in bias_dac bias_cascode vdd 0 gyrelle_offset_dac
+xcomp_i outip outin swap strobe comp_i vdd 0 gyrelle_comparator
+xtia_q bb_qp bb_qn outqp outqn sum_qp sum_qn bias_tail vdd 0 gyrelle_tia
+xdac_q dac_q5 dac_q4 dac_q3 dac_q2 dac_q1 dac_q0 sum_qp sum_qn bias_dac bias_cascode vdd 0 gyrelle_offset_dac
+xcomp_q outqp outqn swap strobe comp_q vdd 0 gyrelle_comparator
 
 * next stage sampling capacitors
 cload_ip outip 0 1p
@@ -88,17 +81,8 @@ cload_qn outqn 0 1p
 
 .control
 set num_threads=1
-save v(src_p) v(src_n) v(outip) v(outin) v(outqp) v(outqn) v(vdd)
-+ i(vsense_divider) i(vsense_lobuf) i(vsense_switch) i(vsense_bias) i(vsense_tia) i(vsense_dac) i(vsense_comparator)
+save v(src_p) v(src_n) v(outip) v(outin) v(outqp) v(outqn)
 run
-
-* power of each block with the LO running, over the tone's window
-foreach block divider lobuf switch bias tia dac comparator
-  let block_power = v(vdd) * i(vsense_$block)
-  meas tran power_$block avg block_power from=$&window_start to=$&window_stop
-  let power_mw = power_$block * 1e3
-  echo "power_{$block}_mw = $&power_mw"
-end
 
 set wr_singlescale
 set wr_vecnames
