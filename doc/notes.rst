@@ -562,9 +562,12 @@ Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    for tt sample 1 (I), where this run gave 35.9 dB. The two runs had the
    same circuits, but Magic listed the extracted capacitors in another
    order in each clone, which changes ngspice's sums at rounding level;
-   that alone moved the figure by 3 dB. Sorting the extracted netlist in
-   ``layout/pex.py`` would make the runs repeatable, and is not done yet. The
-   row stays in ``signoff/pending``. What is left is set by the drawn
+   that alone moved the figure by 3 dB. ``layout/pex.py`` now writes the
+   capacitors sorted by their nodes and renumbered, and the merged
+   extractions of two clones then give the same netlist line for line
+   (the transistors were already listed in one order, so the mismatch draw
+   was never affected). That makes the runs repeatable and does not mend
+   the figure. The row stays in ``signoff/pending``. What is left is set by the drawn
    core's differential path ripple and by the scatter of the paired
    difference on the extracted core (both above); the schematic core's
    five ss_cold draws all met it.
@@ -597,6 +600,34 @@ Ripple from two runs of one draw
    (order 5 moved the same figure by +7.7 and -6.0 dB), so the refits use
    orders 0 and 2. The residual offset and the power are taken from the
    quiet run over the same window.
+
+Transistor gain for the model
+   The model is held to ``model_gain.sp``, the receiver without its logic:
+   the control lines are driven as the logic leaves them at mid code, so
+   the run needs no calibration and no co-simulation. It holds RST_N low
+   for 5 us, releases it 1 us before the LO starts and fits the 2 MHz tone
+   over one cycle after 0.2 us of settling, the place of the ``idle``
+   window. A run at tt with a 1.2 us window gave these refits of the gain
+   on the I output (``measure.model_gain``):
+
+   =============================  ========  ========  ========
+   window                         order 1   order 2   order 3
+   =============================  ========  ========  ========
+   1 us from 0.2 us               22.258    22.263    22.258
+   0.5 us from 0.2 us             22.250    22.270    22.222
+   0.5 us from 0.4 us             22.278    22.261    22.320
+   0.5 us from 0.7 us             22.235    22.246    22.236
+   =============================  ========  ========  ========
+
+   With a quadratic baseline the one-cycle fits stay within 0.02 dB of the
+   1 us fit, a fiftieth of the row's margin, so the bench uses one cycle and
+   order 2, which saves about half a microsecond of running LO a corner
+   (4.8 CPU-minutes for the run at tt). The offset that the running LO adds
+   at mid code is still settling in that window: 3.27, 2.37 and 1.50 mV on
+   I and -4.57, -3.20 and -1.94 mV on Q for the windows from 0.2, 0.4 and
+   0.7 us, the coupling capacitors' tail after the LO starts. The residual
+   offset of ``idle`` is read in the same window, so it carries the same
+   part of that tail.
 
 Refits of the fitted figures
    Runs at tt made 0.2 us longer (``--at t_extra=0.2e-6``, as ``make
@@ -817,6 +848,16 @@ Minutes of each bench, second cut
    in ``make path-ripple``), a ``core`` run about 0.2 minutes a corner,
    the crossing runs of one corner about 3 minutes on three cores, and
    ``make refit`` three whole-receiver runs of about 10 to 27 minutes.
+
+Block supply sense sources stalled a run
+   To split the power by block, the model's receiver run got seven 0 V
+   sources, one in each block's supply. The first run with them had not
+   finished after 21 CPU-minutes at tt, where the same deck without them
+   took 4.8, although a run of 70 ns of LO took 23,765 iterations with them
+   and 22,171 without. A second full run with them was stopped at
+   5 CPU-minutes, before it could show whether it would finish, so the
+   cause is not known. The sources are out again, and the datasheet takes
+   the power by block from the block benches.
 
 Crossed corners
 ---------------
