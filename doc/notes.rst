@@ -620,7 +620,7 @@ Transistor gain for the model
    =============================  ========  ========  ========
 
    With a quadratic baseline the one-cycle fits stay within 0.02 dB of the
-   1 us fit, a fiftieth of the row's margin, so the bench uses one cycle and
+   1 us fit, a fiftieth of the row's 1 dB limit, so the bench uses one cycle and
    order 2, which saves about half a microsecond of running LO a corner
    (4.8 CPU-minutes for the run at tt). The offset that the running LO adds
    at mid code is still settling in that window: 3.27, 2.37 and 1.50 mV on
