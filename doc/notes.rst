@@ -854,9 +854,9 @@ Block supply sense sources stalled a run
    sources, one in each block's supply. The first run with them had not
    finished after 21 CPU-minutes at tt, where the same deck without them
    took 4.8, although a run of 70 ns of LO took 23,765 iterations with them
-   and 22,171 without. A second full run with them was stopped at
-   5 CPU-minutes, before it could show whether it would finish, so the
-   cause is not known. The sources are out again, and the datasheet takes
+   and 22,171 without. Another full run with them, in a scratch copy with
+   the DAC fault applied, had not finished after 16 CPU-minutes either and
+   was stopped. The cause was not looked for. The sources are out again, and the datasheet takes
    the power by block from the block benches.
 
 Crossed corners
