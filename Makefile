@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl logic layout picture receiver sim flow test check refit path-ripple crossings recalibration clean
+.PHONY: all setup rtl logic layout picture receiver sim flow test check refit path-ripple crossings points recalibration clean
 
 all: rtl layout
 
@@ -83,6 +83,14 @@ CROSSING_BENCHES := core lo_path tia_loop tia_ac bias_loop dac comparator startu
 crossings: setup rtl layout
 	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner || exit 1; \
+	done
+
+# transistor points for the datasheet's blocker curve, at tt (outside CI,
+# about 25 CPU-minutes a run): -3 dBm at 20 and 80 MHz, +3 and +6 dBm at 40 MHz
+POINTS := offset_blocker=20e6 offset_blocker=80e6 incident_blocker=0.632 incident_blocker=0.893
+points: setup rtl layout
+	for point in $(POINTS); do \
+	  signoff sim signoff/gyrelle.toml blocker --corner tt --samples 0 --at $$point --out build/points/$$point || exit 1; \
 	done
 
 # operation with a -28 dBm carrier at the LO, then 5 us of reset and a second
