@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl logic layout picture receiver sim test check refit path-ripple crossings recalibration clean
+.PHONY: all setup rtl logic layout picture receiver sim test check refit path-ripple crossings recalibration plots clean
 
 all: rtl layout
 
@@ -85,6 +85,11 @@ crossings: setup rtl layout
 # calibration (outside CI, about 40 CPU-minutes a corner)
 recalibration: setup rtl layout
 	signoff sim benches/long.toml recalibration --corner $(CORNER) --samples 0 --out build/long/recalibration_$(CORNER)
+
+# the model's datasheet curves in doc/, from a recorded parameter file and the
+# transistor points beside it
+plots: setup
+	$(PYTHON_VENV)/bin/python model/plots.py model/data/parameters_tt.json model/data/transistor_points.csv --out doc
 
 test: setup
 	$(PYTHON_VENV)/bin/python -m pytest -q tests

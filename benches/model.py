@@ -95,7 +95,7 @@ def measure_blocks(folder, header, cells):
             values[key] = scalar(found, name, deck)
             sources[key] = f"benches/{deck}.sp"
 
-    take("core", {"switch_pair_ohm": "switch_pair_ohm", "path_pf": "path_pf", "path_pole_mhz": "path_pole_mhz"},
+    take("core", {name: name for name in ("switch_pair_ohm", "path_pf", "path_pole_mhz", "edge_ps")},
          run("core", os.path.join(folder, "core"), header, cells))
     found = run("model_rf", os.path.join(folder, "model_rf"), header, cells)
     take("model_rf", {"coupling_pf": "coupling_pf", "rf_shunt_pf": "rf_shunt_pf", "port_shunt_pf": "port_shunt_pf"},
@@ -145,10 +145,14 @@ def transistor_gain(folder, header, cells):
     try:
         params = measure.read_params(os.path.join(folder, f"{parameter_file}.params"))
         tables = {name: measure.read_table(os.path.join(folder, f"{name}.dat")) for name in files}
-        printed = dict(function(tables, params))
+        listed = function(tables, params)
     except (measure.MeasurementError, KeyError) as error:
         raise BenchError(f"model_gain: {error}")
-    for name in ("gain_i_db", "lo_offset_shift_mv"):
+    # the I channel's offset shift comes first
+    printed = {}
+    for name, value in listed:
+        printed.setdefault(name, value)
+    for name in ("transistor_gain_i_db", "lo_offset_shift_mv"):
         if name not in printed or not math.isfinite(printed[name]):
             raise BenchError(f"model_gain printed no {name}")
     return printed
@@ -175,6 +179,8 @@ def main():
     status = 0
     try:
         values, sources = measure_blocks(folder, header, cells)
+        values["gate_swing_v"] = float(os.environ["SIGNOFF_VDD"])
+        sources["gate_swing_v"] = "the corner's supply"
         values["f_lo_hz"] = 450e6
         sources["f_lo_hz"] = "LO of benches/core.sp and benches/model_gain.sp"
         values["amplifier_gain_db"], values["amplifier_pole_hz"] = receiver.fit_amplifier(values)
@@ -211,15 +217,16 @@ def main():
         print(f"model: OOB B1dB: {error}", file=sys.stderr)
         status = 1
     if printed is not None:
-        figures_out += [("transistor_gain_db", printed["gain_i_db"]),
-                        ("gain_error_db", gain - printed["gain_i_db"]),
+        figures_out += [("transistor_gain_db", printed["transistor_gain_i_db"]),
+                        ("gain_error_db", gain - printed["transistor_gain_i_db"]),
                         ("lo_offset_shift_mv", printed["lo_offset_shift_mv"])]
-    for name in ("switch_pair_ohm", "path_pf", "coupling_pf", "rf_shunt_pf", "rin_ohm", "cc_pf", "rf_ohm", "cf_pf",
+    for name in ("switch_pair_ohm", "edge_ps", "path_pf", "coupling_pf", "rf_shunt_pf", "rin_ohm", "cc_pf", "rf_ohm", "cf_pf",
                  "loop_gain_db", "tia_gain_db", "tia_pole_mhz", "dac_step_mv", "dac_dnl_mid_mean_lsb",
                  "dac_dnl_mid_sigma_lsb", "start_offset_sigma_mv", "comparator_offset_mean_mv",
                  "comparator_offset_sigma_mv"):
         figures_out.append((name, values[name]))
-    figures_out += [("amplifier_gain_db", values["amplifier_gain_db"]),
+    figures_out += [("pair_overdrive_v", receiver.pair_overdrive(values)),
+                    ("amplifier_gain_db", values["amplifier_gain_db"]),
                     ("amplifier_pole_mhz", values["amplifier_pole_hz"] / 1e6)]
 
     for name, value in figures_out:

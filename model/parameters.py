@@ -7,6 +7,8 @@ import math
 REQUIRED = {
     "f_lo_hz": "Hz",
     "switch_pair_ohm": "ohm",
+    "edge_ps": "ps",
+    "gate_swing_v": "V",
     "path_pf": "pF",
     "coupling_pf": "pF",
     "rf_shunt_pf": "pF",

@@ -7,10 +7,34 @@ SOURCE_OHM = 100.0
 HARMONICS = 401
 
 
-def window_coefficient(harmonic):
-    """Fourier coefficient of the 25% window sequence at one LO harmonic."""
-    angle = np.pi * np.asarray(harmonic, dtype=float) / 4
-    return np.sinc(angle / np.pi)
+def window_coefficient(harmonic, ramp=0.0):
+    """Fourier coefficient of the 25% window sequence at one LO harmonic, ramps as a share of the period."""
+    harmonic = np.asarray(harmonic, dtype=float)
+    return np.sinc(harmonic / 4) * np.sinc(harmonic * ramp)
+
+
+def pair_overdrive(p):
+    """Gate overdrive of a closed pair at the RF node's rest level, where its conductance would vanish."""
+    levels = np.asarray(p["pair_curve_v"])
+    conductance = 1 / np.asarray(p["pair_curve_ohm"])
+    # the straight part of the curve, about the rest level
+    inside = (levels >= -0.2) & (levels <= 0.4)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("the pair curve has under three levels between -0.2 and 0.4 V")
+    slope, intercept = np.polyfit(levels[inside], conductance[inside], 1)
+    if slope >= 0:
+        raise ValueError("the pair's conductance does not fall as the RF node rises")
+    return -intercept / slope
+
+
+def conduction_ramp(p):
+    """Time a switch takes from turn-on to full conductance, as a share of the LO period.
+
+    The gate line's 10-90% edge is stretched to its full swing, and the pair conducts
+    over the last part of it, in proportion to its overdrive.
+    """
+    full_edge = p["edge_ps"] * 1e-12 / 0.8
+    return full_edge * min(pair_overdrive(p) / p["gate_swing_v"], 1.0) * p["f_lo_hz"]
 
 
 def folded_harmonics(count=HARMONICS):
@@ -57,14 +81,15 @@ def path_voltage(offset, p, pair_ohm=None):
     """Differential path-node voltage of the I pair per incident volt, complex."""
     # drive through the fundamental, then every folded harmonic's conductance
     harmonics = folded_harmonics()
-    weights = window_coefficient(harmonics) ** 2
+    ramp = conduction_ramp(p)
+    weights = window_coefficient(harmonics, ramp) ** 2
     offset = np.atleast_1d(np.asarray(offset, dtype=float))
     result = np.empty(offset.shape, dtype=complex)
     for index, delta in enumerate(offset):
         rf = harmonics * p["f_lo_hz"] + delta
         impedance = switched_impedance(rf, p, pair_ohm)
-        conductance = np.sum(weights / (2 * impedance)) + (1 - np.sum(weights)) / (2 * impedance[-1])
-        drive = window_coefficient(1) * source_thevenin(p["f_lo_hz"] + delta, p)[0] / impedance[0]
+        conductance = np.sum(weights / (2 * impedance))
+        drive = window_coefficient(1, ramp) * source_thevenin(p["f_lo_hz"] + delta, p)[0] / impedance[0]
         path = 1j * 2 * np.pi * delta * p["path_pf"] * 1e-12 / 2
         load = 1 / tia_input_impedance(delta, p)
         result[index] = drive / (path + load + conductance)
@@ -76,7 +101,7 @@ def rf_node_voltage(offset, p, pair_ohm=None):
     frequency = p["f_lo_hz"] + offset
     ratio, thevenin = source_thevenin(frequency, p)
     path = path_voltage(offset, p, pair_ohm)
-    current = (ratio - window_coefficient(1) * path / 2) / switched_impedance(frequency, p, pair_ohm)
+    current = (ratio - window_coefficient(1, conduction_ramp(p)) * path / 2) / switched_impedance(frequency, p, pair_ohm)
     return np.abs(ratio - thevenin * current)
 
 

@@ -13,6 +13,10 @@ from model import offset, parameters, receiver
 IDEAL = {
     "f_lo_hz": 450e6,
     "switch_pair_ohm": 0.0,
+    "edge_ps": 0.0,
+    "gate_swing_v": 1.8,
+    "pair_curve_v": [-0.2, 0.0, 0.2, 0.4],
+    "pair_curve_ohm": [1 / 0.12, 10.0, 12.5, 1 / 0.06],
     "path_pf": 150.0,
     "coupling_pf": 1e9,
     "rf_shunt_pf": 0.0,
@@ -33,6 +37,15 @@ def test_window_coefficients():
     assert list(harmonics) == [1, -3, 5, -7, 9, -11, 13, -15, 17]
     # the folded set carries all of the window sequence's power
     assert np.sum(receiver.window_coefficient(receiver.folded_harmonics(20001)) ** 2) == pytest.approx(1, abs=1e-4)
+
+
+def test_ramp_coefficients():
+    # a window with ramps of a tenth of a period: the sinc of the ramp times the window's
+    assert receiver.window_coefficient(2, 0.1) == pytest.approx(np.sinc(0.5) * np.sinc(0.2))
+    # conductance 0.1 - 0.1 level per volt vanishes 1 V up, so 1 V of overdrive
+    assert receiver.pair_overdrive(IDEAL) == pytest.approx(1.0)
+    ramped = dict(IDEAL, edge_ps=80.0)
+    assert receiver.conduction_ramp(ramped) == pytest.approx(100e-12 / 1.8 * 450e6)
 
 
 def test_ideal_four_path_in_band():
@@ -93,7 +106,7 @@ def test_cycle_average():
 
 def test_blocker_drop_grows_with_pair_resistance():
     case = dict(IDEAL, switch_pair_ohm=15.0, cf_pf=1.0, cc_pf=250.0, amplifier_gain_db=37.0, amplifier_pole_hz=3e6,
-                pair_curve_v=[-1.0, 0.0, 1.0], pair_curve_ohm=[15.0, 15.0, 115.0],
+                pair_curve_v=[-1.0, -0.2, 0.0, 0.4, 1.0], pair_curve_ohm=[15.0, 15.0, 15.0, 55.0, 115.0],
                 tia_curve_v=[-2.0, 0.0, 2.0], tia_curve_gain=[9.0, 9.0, 9.0])
     small = receiver.blocked_gain_drop_db(-30, 40e6, case)
     large = receiver.blocked_gain_drop_db(5, 40e6, case)
