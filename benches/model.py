@@ -165,7 +165,8 @@ def run_label():
     except (OSError, subprocess.CalledProcessError):
         commit = "no commit"
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
-    return f"model bench at {corner}, seed {os.environ.get('SIGNOFF_SEED', '1')}, commit {commit}"
+    seed = os.environ.get("SIGNOFF_SEED") or "none (nominal draw)"
+    return f"model bench at {corner}, mismatch seed {seed}, commit {commit}"
 
 
 def main():

@@ -63,7 +63,7 @@ def blocker_plot(values, points, run, path):
         try:
             b1db = receiver.oob_b1db_dbm(blocker, values)
             axes.plot(b1db, 1.0, "x", color=line.get_color())
-            axes.annotate(f"{b1db:.1f} dBm", (b1db, 1.0), fontsize=6, xytext=(3, 3), textcoords="offset points")
+            line.set_label(f"model, {blocker / 1e6:g} MHz, OOB B1dB {b1db:.1f} dBm")
         except ValueError:
             pass
     for row in points:
