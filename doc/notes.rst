@@ -398,6 +398,56 @@ Calibration schedule
    56      short_bb off, lo_en on, CAL_DONE high
    ======  =====================================================
 
+Logic testbench
+   ``logic`` (``benches/logic.sh``) runs the RTL in Icarus against two
+   behavioural plant channels (``benches/gyrelle_cal_plant.sv``): a TIA
+   offset, 63 DAC steps with their own DNL, 250 ns of settling after each
+   code change, and a comparator that decides on the rising edge of strobe
+   with an offset that keeps its sign against the swapped inputs. It runs
+   92 calibrations (12 chosen cases, among them the mid-code ties, the range
+   ends and offsets of 60 and 120 mV beyond them, and 80 drawn from a
+   fixed-seed generator) and 16 reset tests, with RST_N pulled low in the
+   settling clocks, in each search, at the swap, the average and the apply
+   step, just after CAL_DONE, and off the clock edges. Every output is
+   checked at both clock edges and on every change, and an unknown value
+   counts as a failure. It prints ``failures = 0`` on the RTL and takes
+   about a second.
+
+   The bench accepts exactly the code that a correct swap and average gives
+   on the drawn plant, and prints how far that lands from the code whose
+   output is nearest zero (``code_error_max = 2``). The two differ because
+   the average cancels the comparator offset exactly only on a linear DAC.
+   In one drawn case (number 60, I) the DNL reaches 0.4 LSB with a 4.79 mV
+   comparator offset, and the logic ends on 26 where the nearest code is 28.
+   Nine other slips tried on scratch copies (the I decision alone left
+   uninverted, the mean without its +1, release on the 57th edge, an early
+   strobe, swap kept after release, mid code 31, a synchronous reset, the
+   first or the last bit left unresolved) each gave from 33 to 6,399
+   failures. The planted fault leaves both decisions uninverted after the
+   swap and gives 184.
+
+False unknowns from ``$isunknown``
+   The first run of the logic testbench counted 22,684 unknown samples on
+   outputs that were all known. In Icarus 13, ``$isunknown`` on a
+   concatenation inside an automatic task called from several processes
+   kept returning an earlier result. The bench tests the reduction XOR
+   against ``1'bx`` instead.
+
+Logic flow
+   ``flow`` (``flow/run.py``) takes ``rtl/gyrelle_cal.sv`` through the
+   stock OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and
+   fast (ff, -40 C, 1.95 V) Liberty, 30% utilisation, 0.1 ns repair margins
+   and a 5% derate in the SDC, and times the routed database in OpenSTA
+   with each corner loaded on its own and the flow's parasitics. The first
+   configuration gave 0 route violations, 77.57 ns of setup slack (output
+   paths against their 20 ns budget) and 0.131 ns of hold slack (comp_q
+   into dac_q[2] at the fast corner, behind a delay buffer that the flow
+   inserted), with 257 cells and 34 registers, in about 4 minutes on three
+   cores. Without the derate the slow corner read 77.69 and 0.626 ns, so
+   the derate is applied. Synthesis merges lo_en and cal_done into one
+   register, because they share their reset and load condition. The GDS
+   has not been through KLayout's DRC or LVS.
+
 Supply rejection
 ----------------
 
@@ -512,9 +562,12 @@ Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    for tt sample 1 (I), where this run gave 35.9 dB. The two runs had the
    same circuits, but Magic listed the extracted capacitors in another
    order in each clone, which changes ngspice's sums at rounding level;
-   that alone moved the figure by 3 dB. Sorting the extracted netlist in
-   ``layout/pex.py`` would make the runs repeatable, and is not done yet. The
-   row stays in ``signoff/pending``. What is left is set by the drawn
+   that alone moved the figure by 3 dB. ``layout/pex.py`` now writes the
+   capacitors sorted by their nodes and renumbered, and the merged
+   extractions of two clones then give the same netlist line for line
+   (the transistors were already listed in one order, so the mismatch draw
+   was never affected). That makes the runs repeatable and does not mend
+   the figure. The row stays in ``signoff/pending``. What is left is set by the drawn
    core's differential path ripple and by the scatter of the paired
    difference on the extracted core (both above); the schematic core's
    five ss_cold draws all met it.
@@ -547,6 +600,34 @@ Ripple from two runs of one draw
    (order 5 moved the same figure by +7.7 and -6.0 dB), so the refits use
    orders 0 and 2. The residual offset and the power are taken from the
    quiet run over the same window.
+
+Transistor gain for the model
+   The model is held to ``model_gain.sp``, the receiver without its logic:
+   the control lines are driven as the logic leaves them at mid code, so
+   the run needs no calibration and no co-simulation. It holds RST_N low
+   for 5 us, releases it 1 us before the LO starts and fits the 2 MHz tone
+   over one cycle after 0.2 us of settling, the place of the ``idle``
+   window. A run at tt with a 1.2 us window gave these refits of the gain
+   on the I output (``measure.model_gain``):
+
+   =============================  ========  ========  ========
+   window                         order 1   order 2   order 3
+   =============================  ========  ========  ========
+   1 us from 0.2 us               22.258    22.263    22.258
+   0.5 us from 0.2 us             22.250    22.270    22.222
+   0.5 us from 0.4 us             22.278    22.261    22.320
+   0.5 us from 0.7 us             22.235    22.246    22.236
+   =============================  ========  ========  ========
+
+   With a quadratic baseline the one-cycle fits stay within 0.02 dB of the
+   1 us fit, a fiftieth of the row's 1 dB limit, so the bench uses one cycle and
+   order 2, which saves about half a microsecond of running LO a corner
+   (4.8 CPU-minutes for the run at tt). The offset that the running LO adds
+   at mid code is still settling in that window: 3.27, 2.37 and 1.50 mV on
+   I and -4.57, -3.20 and -1.94 mV on Q for the windows from 0.2, 0.4 and
+   0.7 us, the coupling capacitors' tail after the LO starts. The residual
+   offset of ``idle`` is read in the same window, so it carries the same
+   part of that tail.
 
 Refits of the fitted figures
    Runs at tt made 0.2 us longer (``--at t_extra=0.2e-6``, as ``make
@@ -767,6 +848,16 @@ Minutes of each bench, second cut
    in ``make path-ripple``), a ``core`` run about 0.2 minutes a corner,
    the crossing runs of one corner about 3 minutes on three cores, and
    ``make refit`` three whole-receiver runs of about 10 to 27 minutes.
+
+Block supply sense sources stalled a run
+   To split the power by block, the model's receiver run got seven 0 V
+   sources, one in each block's supply. The first run with them had not
+   finished after 21 CPU-minutes at tt, where the same deck without them
+   took 4.8, although a run of 70 ns of LO took 23,765 iterations with them
+   and 22,171 without. A second full run with them was stopped at
+   5 CPU-minutes, before it could show whether it would finish, so the
+   cause is not known. The sources are out again, and the datasheet takes
+   the power by block from the block benches.
 
 Crossed corners
 ---------------
