@@ -19,7 +19,7 @@ ELECTRICAL = [
     ("Conversion gain, I and Q", "function_corners", "2 MHz offset, incident voltage to the output", "at least 20 dB", EXTRACTED),
     ("Out-of-band rejection", "out_of_band_rejection", "40 MHz against 2 MHz offset, I output", "at least 20 dB", EXTRACTED),
     ("Gain drop under a blocker", "blocker_gain_drop", "-3 dBm at 40 MHz offset", "at most 1 dB", EXTRACTED),
-    ("Out-of-band 1 dB blocking point", "oob_blocking_point", "blocker at 40 MHz offset", "at least -3 dBm", MODEL),
+    ("Out-of-band 1 dB blocking point", "model.oob_b1db_dbm", "blocker at 40 MHz offset", "at least -3 dBm", MODEL),
     ("Residual offset after calibration", "residual_offset", "LO running, port terminated, five seeds", "at most 6 mV", EXTRACTED),
     ("Offset before calibration", "initial_offset", "mid code, five seeds", "reported", EXTRACTED),
     ("Calibration time", "calibration_time", "RST_N release to CAL_DONE, 10 MHz CLKCAL", "at most 8 us", EXTRACTED),
@@ -29,6 +29,9 @@ ELECTRICAL = [
     ("Image rejection", "image_rejection", "I and Q gain and phase, five seeds at tt", "at least 30 dB (stretch)", EXTRACTED),
     ("Model gain less transistor gain", "model_agreement", "2 MHz offset, I output, no calibration", "-1 to 1 dB", MODEL),
 ]
+
+# units of the figures taken from the benches' own lines
+PRINTED_UNITS = {"model.oob_b1db_dbm": "dBm"}
 
 BLOCKS = [
     ("I/Q phase error of the divider", "lo_quadrature", "450 MHz LO", "at most 2 deg", EXTRACTED),
@@ -112,13 +115,27 @@ def summary(entries):
             number(max(values)), entries[0][2])
 
 
-def table(title, rows, values):
+def printed(figures, name, unit):
+    """A figure that a bench printed at each corner, for rows that the sign-off does not hold."""
+    bench, figure = name.split(".")
+    entries = [(corner, value, unit) for (run_bench, corner, run_figure), found in figures.items()
+               if (run_bench, run_figure) == (bench, figure) for value in found]
+    if not entries:
+        raise KeyError(f"the recorded run has no figure {name}")
+    return entries
+
+
+def table(title, rows, values, figures):
     header = ("Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source")
     lines = []
     for name, row, conditions, limit, source in rows:
-        if row not in values:
+        if "." in row:
+            entries = printed(figures, row, PRINTED_UNITS[row])
+        elif row in values:
+            entries = values[row]
+        else:
             raise KeyError(f"the recorded run has no figure for {row}")
-        low, typical, high, unit = summary(values[row])
+        low, typical, high, unit = summary(entries)
         lines.append((name, conditions, low, typical, high, unit, limit, source))
     widths = [max(len(str(line[column])) for line in lines + [header]) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
@@ -139,9 +156,10 @@ def main(argv):
                 f"Every figure below is from {run}. Min and max are taken over the three corners and, where the",
                 "row asks, the mismatch seeds. Typ is the mean at tt, of the nominal draw or, for a row judged on",
                 "seeds alone, of its seeds.", ""]
-        text += table("Receiver", ELECTRICAL, values)
-        text += table("Blocks and logic", BLOCKS, values)
-        text += power_table(read_figures(os.path.join(RECORDS, "figures.csv")))
+        figures = read_figures(os.path.join(RECORDS, "figures.csv"))
+        text += table("Receiver", ELECTRICAL, values, figures)
+        text += table("Blocks and logic", BLOCKS, values, figures)
+        text += power_table(figures)
     except (OSError, ValueError, KeyError) as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1

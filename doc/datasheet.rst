@@ -105,11 +105,11 @@ The curves are drawn by ``make plots`` from the recorded model parameters of
 a tt run, with the transistor points of the recorded runs drawn on the same
 axes and labelled with their source.
 
-.. image:: gain_vs_offset.png
+.. image:: model_gain.png
 
-.. image:: blocker_gain_drop.png
+.. image:: model_blocker.png
 
-.. image:: residual_offset.png
+.. image:: model_offset.png
 
 Layout
 ------

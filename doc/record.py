@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Copy the figures of one sign-off run into doc/records/, for the datasheet and its plots.
+"""Copy the figures of one sign-off run into doc/records/, and the model's tt parameters into
+model/data/, for the datasheet and its plots.
 
 usage: record.py PROJECT_ROOT_OF_THE_RUN "CI run of commit ABC1234 (date, wall and CPU minutes)"
 """
@@ -11,6 +12,7 @@ import shutil
 import sys
 
 RECORDS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "records")
+MODEL_PARAMETERS = os.path.join(os.path.dirname(RECORDS), "..", "model", "data", "parameters_tt.json")
 CONFIGURATIONS = ("gyrelle", "gyrelle_core")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
@@ -53,7 +55,7 @@ def main(argv):
     if not os.path.isfile(model):
         print(f"record: {model} is missing", file=sys.stderr)
         return 1
-    shutil.copyfile(model, os.path.join(RECORDS, "model_parameters_tt.json"))
+    shutil.copyfile(model, MODEL_PARAMETERS)
     with open(os.path.join(RECORDS, "figures.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(("configuration", "bench", "corner", "figure", "value"))
