@@ -572,6 +572,90 @@ Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    difference on the extracted core (both above); the schematic core's
    five ss_cold draws all met it.
 
+Model
+-----
+
+The model (``model/``) writes the receiver as its equations. The port
+drives the RF nodes through the coupling capacitors, each closed window
+connects them to one path pair through the pair resistance, and the path
+pair sees its capacitance in parallel with Rin through Cc into the TIA's
+virtual ground. The four-phase window sequence folds the LO harmonics 1,
+-3, 5, -7 and so on onto each pair, and the windows open and close over a
+ramp set by the gate edge and the pair's overdrive. The TIA is Rf over Rin
+with Cc and Cf, around an amplifier of one pole whose gain and pole are
+fitted to the TIA's measured gain and pole. The blocker's cost is the
+pair resistance and the TIA gain averaged over one cycle of the blocker's
+swing, each taken from a curve against level. The residual offset is a
+six-bit search on a DAC with its measured step and mid-code DNL, run
+straight and swapped with a drawn comparator offset, plus the Cc tail
+after the last DAC step and the offset that the running LO adds.
+
+``model`` (``benches/model.py``) measures every parameter at the corner in
+the same command bench: ``core.sp`` (pair resistance, edges, path
+capacitance), ``model_rf.sp`` (coupling capacitance, RF-node shunt, pair
+resistance against the RF-node level), ``model_tia.sp`` (Rin, Rf, Cc, Cf
+and the TIA's gain against output swing), ``tia_ac.sp`` and ``tia_loop.sp``
+(gain, pole, loop gain), ``dac.sp`` and ``model_offset.sp`` (step, offset
+at mid code, DNL) and ``comparator.sp``. The DNL and comparator offset
+sigmas come from four mismatch seeds of the model's own (101 to 104),
+apart from the specification's samples. The transistor gain is
+``model_gain.sp`` (see "Transistor gain for the model"). Each run writes
+its parameters with their sources to ``parameters.json``, and
+``make plots`` draws the datasheet's curves from a recorded copy.
+
+Coupling capacitance read 98 pF
+   The first ``model_rf`` took the port current over the voltage across
+   the coupling capacitors. That folds in the 0.42 pF shunt on the pin
+   side, and the RF node follows the port to within 1%, so the ratio was
+   badly conditioned (98 pF at tt). A second AC run now drives vrf with
+   the port held, which gives 53.2 pF at tt (51 pF of MIM and 2.25 pF of
+   extracted wiring).
+
+TIA model 0.39 dB above ``tia_ac``
+   With the 1 kHz loop gain (41.9 dB) and one amplifier pole fitted to the
+   closed-loop pole, the model gave 18.74 dB at 2 MHz against 18.35 dB
+   measured at tt. The 1 kHz figure is the amplifier's gain with its
+   output unloaded, while in band Rf loads it, and a fitted summing-node
+   capacitance did not close the gap. The amplifier's in-band gain and
+   pole are now fitted to the gain and the pole that ``tia_ac`` measures
+   (37.4 dB and 3.6 MHz at tt).
+
+Attempts at the model's agreement (``model``, each corner)
+   1. Ideal rectangular windows: -0.279 dB at tt and -0.410 dB at ss_cold
+      (ff_hot not run). The gain is sensitive to the high window
+      harmonics: the 0.42 pF pin shunt alone moved it by 0.25 dB and the
+      0.5 pF RF-node shunt by 0.36 dB (model alone, tt parameters).
+   2. Windows that ramp on and off over the gate edge, in proportion to
+      the pair's overdrive, which is extrapolated from the pair's
+      resistance against level: +0.121 dB at tt, -0.094 dB at ss_cold and
+      +0.334 dB at ff_hot (``signoff sim``, nominal draw). At ff_hot the
+      extrapolated overdrive is 1.31 V and the ramps are over-credited.
+      Without ramps the ff_hot figure is -0.13 dB (model alone, not a
+      bench run). The row holds at every corner with 0.67 dB to spare.
+
+Blocker compression under-predicted
+   The model gives 0.010, 0.028 and 0.068 dB of gain drop for -3 dBm at
+   40 MHz at tt, ss_cold and ff_hot, where the ``blocker`` bench measured
+   -0.01 to 0.30 dB (worst at ss_cold). Two likely causes, neither probed
+   yet: the TIA's curve moves its outputs with the gates held at virtual
+   ground, so it misses the gate swing at 40 MHz where the loop gain is
+   low, and the pair's curve moves both ends of the pair together. The
+   model's OOB B1dB (12.5 dBm at tt, 5.5 dBm at ff_hot at 40 MHz) is
+   therefore optimistic, and the datasheet draws the transistor points
+   beside it. At 80 MHz the blocker's swing leaves the measured curves
+   before the gain has dropped by 1 dB, so no B1dB is given there.
+
+The DAC fault moves the model's residual down
+   The planted fault draws the DAC's MSB source with the unit count of
+   bit 4 (16 in place of 32). ``dac_mid_code_dnl`` then reads -21.24 LSB
+   on all five samples and ``dac_step`` 1.117 mV, both failing. In the
+   model bench at tt the DNL parameter moves from -0.028 to -21.10 LSB and
+   the step from 1.497 to 1.117 mV, and ``residual_offset_p999_mv``
+   (without the LO shift) falls from 1.60 to 1.05 mV: the search now lands
+   near code 13, away from the broken transition, where the smaller step
+   rounds more finely. The model does not flag a DAC that is not
+   monotonic.
+
 Measurement
 -----------
 
