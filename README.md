@@ -114,13 +114,20 @@ that CI does not make, with their results in `doc/notes.rst`:
 make refit           # every fitted figure again with other baseline orders and a later window
 make path-ripple     # supply ripple at the path and RF nodes, each supply group left quiet in turn
 make crossings       # block benches at the corner crossings
+make points          # blocker runs at 20 and 80 MHz and at +3 and +6 dBm, for the datasheet
+make recalibration   # operation with a -28 dBm carrier, 5 us of reset and a second calibration
 make picture         # doc/gyrelle_switch_bank.png from the built layout
+make plots           # the datasheet's curves from the recorded model parameters and transistor points
 ```
 
+`make logic` runs the calibration logic's testbench in Icarus and `make flow`
+takes the logic through the OpenROAD flow; both also run in CI.
+
 The project needs these tools on the PATH: ngspice 45 (with XSPICE and
-d_cosim), Icarus Verilog, Yosys, Magic, Netgen, Python 3.11, GNU make, GNU
-time, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
-(KLayout's Python module only for the picture). Only a last line of
+d_cosim), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, Magic, Netgen, Python 3.11, GNU make, GNU time, the SKY130 PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command (KLayout's Python
+module only for the picture). Only a last line of
 `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -131,7 +138,9 @@ everything that failed is on the pending list.
 | circuits/ | one hand-written subcircuit a block, gyrelle_rx.spice on top, gyrelle_cal.spice for the logic's co-simulation and its output buffers |
 | rtl/ | calibration logic and its d_cosim wrapper |
 | layout/ | the Magic script of the drawn core, its extraction for simulation, the picture's script |
-| benches/ | ngspice testbenches, the measurement script, the script that runs a deck twice on one draw, the crossings configuration |
+| benches/ | ngspice testbenches, the measurement script, the command benches (paired idle runs, the model), the logic's Icarus testbench and plant, the configurations of the crossings and of the long runs |
+| model/ | the Python model of the receiver, its plots, and the recorded parameters and transistor points they are drawn from |
+| flow/ | OpenROAD configuration, SDC and flow script of the calibration logic |
 | signoff/ | gyrelle.toml (the receiver), gyrelle_core.toml (the drawn core), the copied limits file, the pending list |
-| tests/ | pytest for the measurement code, with its hand-written cases, and the planted faults |
-| doc/ | design review, design notes, the layout picture |
+| tests/ | pytest for the measurement, model and flow code, with its hand-written cases, and the planted faults |
+| doc/ | datasheet, design review, design notes, the plots and the layout picture, the recorded sign-off run and the scripts that write them |
