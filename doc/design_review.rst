@@ -62,8 +62,8 @@ key in ``signoff/pending`` where the part is not built yet.
      - Each bit is one device of 2^k unit widths, mid-code DNL under
        0.5 LSB, a 1.5 mV step, and a budget of (1 + DNL) LSB plus the tail.
      - ``residual_offset`` with five seeds at every corner; ``dac`` prints
-       ``dac_dnl_mid_lsb``; the model's residual histogram is in
-       ``signoff/pending`` (``model``)
+       ``dac_dnl_mid_lsb``; the model's residual histogram over DNL and
+       comparator offset draws (``model``, ``make plots``)
    * - R5
      - A constant-gm reference makes the DAC step follow 1/(mu R), 0.59x at
        ss_cold and 1.55x at ff_hot, which cannot meet both the range and the
@@ -110,8 +110,8 @@ key in ``signoff/pending`` where the part is not built yet.
      - moderate
      - RST_N must stay low for at least 5 us (port table), during which the
        path nodes are shorted and the transient decays.
-     - ``recalibration_with_carrier`` in ``signoff/pending`` (the run that
-       recalibrates after operation with a carrier is not built yet)
+     - ``make recalibration`` (``benches/recalibration.sp``), outside CI,
+       with its figures in ``doc/notes.rst``
    * - S2
      - No configuration checks the drawn core, so a layout fault such as two
        swapped LO phases on one switch row, or a spacing error, would pass,
