@@ -32,8 +32,12 @@ def read_points(path):
     return rows
 
 
-def note(figure, run):
-    figure.text(0.01, 0.01, f"model: {run}", fontsize=6, color="0.4")
+def finish(figure, axes, run, path):
+    # the legend goes under the axes, since the sources make long labels
+    axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(0, -0.2), frameon=False,
+                         title=f"model parameters: {run}", title_fontsize=6)
+    figure.savefig(path, dpi=110, bbox_inches="tight")
+    plt.close(figure)
 
 
 def gain_plot(values, points, run, path):
@@ -47,19 +51,17 @@ def gain_plot(values, points, run, path):
     axes.set_ylabel("conversion gain (dB)")
     axes.set_title("Conversion gain, incident volts to I output", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6)
-    note(figure, run)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish(figure, axes, run, path)
 
 
 def blocker_plot(values, points, run, path):
     powers = np.arange(-25, 10.25, 0.5)
     figure, axes = plt.subplots(figsize=(5, 3.2))
+    colors = {}
     for blocker in BLOCKER_OFFSETS:
         drops = receiver.blocker_sweep(powers, blocker, values)
         line, = axes.plot(powers, drops, label=f"model, {blocker / 1e6:g} MHz")
+        colors[blocker / 1e6] = line.get_color()
         try:
             b1db = receiver.oob_b1db_dbm(blocker, values)
             axes.plot(b1db, 1.0, "x", color=line.get_color())
@@ -68,18 +70,15 @@ def blocker_plot(values, points, run, path):
             pass
     for row in points:
         if row["figure"] == "gain_drop_db":
-            axes.plot(row["blocker_dbm"], row["value"], "o",
+            axes.plot(row["blocker_dbm"], row["value"], "o" if row["corner"] == "tt" else "s",
+                      color=colors.get(row["offset_mhz"], "k"),
                       label=f"transistor, {row['offset_mhz']:g} MHz, {row['corner']}: {row['source']}")
     axes.axhline(1.0, color="0.5", linewidth=0.5)
     axes.set_xlabel("blocker power (dBm)")
     axes.set_ylabel("gain drop at 2 MHz (dB)")
     axes.set_title("Gain drop against blocker power, OOB B1dB marked", fontsize=9)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=6)
-    note(figure, run)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish(figure, axes, run, path)
 
 
 def offset_plot(values, points, run, path):
@@ -96,11 +95,7 @@ def offset_plot(values, points, run, path):
     axes.set_xlabel("residual output offset, LO running (mV)")
     axes.set_ylabel("draws")
     axes.set_title("Residual offset after calibration", fontsize=9)
-    axes.legend(fontsize=6)
-    note(figure, run)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish(figure, axes, run, path)
 
 
 def main(argv=None):
