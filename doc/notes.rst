@@ -642,7 +642,13 @@ Blocker compression under-predicted
    low, and the pair's curve moves both ends of the pair together. The
    model's OOB B1dB (12.5 dBm at tt, 5.5 dBm at ff_hot at 40 MHz) is
    therefore optimistic, and the datasheet draws the transistor points
-   beside it. At 80 MHz the blocker's swing leaves the measured curves
+   beside it. ``blocker`` runs at tt outside CI (``make points``) gave a
+   gain drop of 0.080 dB for -3 dBm at 20 MHz and 0.045 dB at 80 MHz (the
+   unsorted extraction, commit 45efd7d), and -0.061 dB for +3 dBm and
+   0.252 dB for +6 dBm at 40 MHz (commit 2183255), where the model gives
+   about 0.1 dB at 20 MHz and 0.05 dB at +6 dBm. The transistor B1dB at
+   40 MHz and tt is therefore above +6 dBm, and the model's figure there is
+   not to be trusted beyond that. At 80 MHz the blocker's swing leaves the measured curves
    before the gain has dropped by 1 dB, so no B1dB is given there.
 
 The DAC fault moves the model's residual down
