@@ -94,7 +94,7 @@ points: setup rtl layout
 	done
 
 # operation with a -28 dBm carrier at the LO, then 5 us of reset and a second
-# calibration (outside CI, about 40 CPU-minutes a corner)
+# calibration (outside CI, over an hour of CPU a corner)
 recalibration: setup rtl layout
 	signoff sim benches/long.toml recalibration --corner $(CORNER) --samples 0 --out build/long/recalibration_$(CORNER)
 

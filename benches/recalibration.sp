@@ -7,7 +7,7 @@ Gyrelle receiver recalibrated with a -28 dBm carrier at the LO frequency
 .option reltol=1e-5
 
 * first calibration, a residual window without the carrier, operation with
-* the carrier, 5 us of reset with the carrier and CLK2X running, a second
+* the carrier, 5 us of reset with the carrier still on, a second
 * calibration, and a residual window once the carrier has stopped
 .param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=0.5u
 .param t_carrier={t_lo+t_settle+t_window} t_operate=1u t_hold=5u
@@ -16,6 +16,7 @@ Gyrelle receiver recalibrated with a -28 dBm carrier at the LO frequency
 * so the residual is read on a terminated port as the row asks.
 .param t_carrier_off={t_release2+5.5u}
 .param t_done2={t_release2+5.6u}
+.param t_clock2={t_release2+5.85u}
 * -28 dBm available from 100 ohm is 17.8 mV peak incident
 .param incident_carrier={sqrt(2*1.585u*100)}
 
@@ -26,15 +27,18 @@ Gyrelle receiver recalibrated with a -28 dBm carrier at the LO frequency
 .csparam t_done2={t_done2}
 .csparam first_start={t_lo+t_settle}
 .csparam first_stop={t_lo+t_settle+t_window}
-.csparam second_start={t_done2+t_settle}
-.csparam second_stop={t_done2+t_settle+t_window}
+.csparam second_start={t_clock2+t_settle}
+.csparam second_stop={t_clock2+t_settle+t_window}
 
 * supply through the package
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
 
-* CLK2X from t_lo on, through the second reset
-vclk2x clk2x_source 0 pulse(0 {vdd} {t_lo} 50p 50p {0.5/(2*f_lo)-50p} {1/(2*f_lo)})
+* CLK2X from t_lo, stopped through the second reset and calibration as in the
+* other whole-receiver benches, and started again 0.3 us after CAL_DONE
+vclk2x clk2x_free 0 pulse(0 {vdd} {t_lo} 50p 50p {0.5/(2*f_lo)-50p} {1/(2*f_lo)})
+vclk2x_gate clk2x_gate 0 pwl(0 1 {t_reset} 1 {t_reset+1n} 0 {t_clock2} 0 {t_clock2+1n} 1)
+bclk2x clk2x_source 0 v = v(clk2x_free) * v(clk2x_gate)
 rclk2x clk2x_source clk2x 50
 
 * calibration clock, and RST_N low twice
@@ -60,7 +64,7 @@ cload_qp outqp 0 1p
 cload_qn outqn 0 1p
 cload_done cal_done 0 50f
 
-.tran 100p {t_done2+t_settle+t_window} 0 2n
+.tran 100p {t_clock2+t_settle+t_window} 0 2n
 
 .control
 set num_threads=1

@@ -13,6 +13,15 @@ second with the comparator inputs swapped. The receiver runs from the 1.8 V
 supply that the digital core also uses, and holds a 1 dB blocking point of
 -3 dBm or better 40 MHz away from the LO.
 
+Features:
+
+- 450 MHz LO (300 to 450 MHz), 22 dB conversion gain to each baseband output
+- passive 4-path filtering ahead of the TIAs, with 29 dB or more of rejection
+  40 MHz from the LO
+- under 0.3 dB of gain drop for a -3 dBm blocker 40 MHz away
+- offset calibration at every reset in 5.55 us, to within about 3 mV
+- 16 mW from one 1.62 to 1.98 V supply at tt
+
 .. code-block:: text
 
                CLK2X ──► divider ──► LO pre-drivers ──┐ (lo_en gates both)
@@ -101,9 +110,16 @@ before the first comparison.
 Typical curves
 --------------
 
-The curves are drawn by ``make plots`` from the recorded model parameters of
-a tt run, with the transistor points of the recorded runs drawn on the same
-axes and labelled with their source.
+The curves are drawn by ``make plots`` from the model parameters that the
+recorded sign-off run measured at tt, with the transistor points of recorded
+runs drawn on the same axes and labelled with their source. The model holds
+the transistor gain within 0.35 dB at every corner, but it under-predicts
+the cost of a blocker: at 40 MHz the transistor runs lose more gain than
+the model (0.25 dB against about 0.05 dB at +6 dBm and tt), so the model's
+OOB B1dB at 40 MHz is an upper bound, and the transistor points are the
+figures to design with. The residual-offset histogram draws the DAC's
+mid-code DNL and the comparator offset from their measured spreads and adds
+the offset that the running LO leaves in the first microsecond.
 
 .. image:: model_gain.png
 
