@@ -16,11 +16,11 @@ supply that the digital core also uses, and holds a 1 dB blocking point of
 Features:
 
 - 450 MHz LO (300 to 450 MHz), 22 dB conversion gain to each baseband output
-- passive 4-path filtering ahead of the TIAs, with 29 dB or more of rejection
-  40 MHz from the LO
-- under 0.3 dB of gain drop for a -3 dBm blocker 40 MHz away
-- offset calibration at every reset in 5.55 us, to within about 3 mV
-- 16 mW from one 1.62 to 1.98 V supply at tt
+- passive 4-path filtering ahead of the TIAs, with 28.7 dB or more of
+  rejection 40 MHz from the LO
+- 0.3 dB or less of gain drop for a -3 dBm blocker 40 MHz away
+- offset calibration at every reset in 5.55 us, to within 3 mV
+- 15.7 mW from one 1.62 to 1.98 V supply at tt
 
 .. code-block:: text
 
@@ -83,6 +83,17 @@ corner in the same run.
 
 .. include:: characteristics.rst
 
+Two rows are not met. The supply rejection misses the specification's
+40 dB in 12 of its 30 draws (32.7 dB at worst, ss_cold seed 2), because the
+drawn core's two switch rows couple unequally to the gate lines and leave
+differential ripple at the path nodes; the design notes give the attempts.
+The noise figure, a stretch row, is an estimate of 17.7 to 18.5 dB from
+``.noise`` against 12 dB, set by Rin's thermal noise. The blocker's gain
+drop is a small difference of two fitted gains, and it moved by 0.3 dB
+between two CI runs that differed only in the order of the extracted
+capacitors (0.30 dB at ss_cold in the run of commit 729edc8, 0.002 dB
+here), so its figures are good to about 0.3 dB.
+
 Calibration
 -----------
 
@@ -113,7 +124,7 @@ Typical curves
 The curves are drawn by ``make plots`` from the model parameters that the
 recorded sign-off run measured at tt, with the transistor points of recorded
 runs drawn on the same axes and labelled with their source. The model holds
-the transistor gain within 0.35 dB at every corner, but it under-predicts
+the transistor gain within 0.34 dB at every corner, but it under-predicts
 the cost of a blocker: at 40 MHz the transistor runs lose more gain than
 the model (0.25 dB against about 0.05 dB at +6 dBm and tt), so the model's
 OOB B1dB at 40 MHz is an upper bound, and the transistor points are the

@@ -949,6 +949,57 @@ Block supply sense sources stalled a run
    was stopped. The cause was not looked for. The sources are out again, and the datasheet takes
    the power by block from the block benches.
 
+Minutes of each bench, third cut
+   Wall minutes of each run in the CI ``signoff run`` of commit 851d9a3 on
+   a clean clone, from the times of its files, with the two configurations
+   running side by side (``gyrelle`` on eight workers, ``gyrelle_core``
+   beside it). The whole ``.ci/run`` took 62.7 minutes, over the 60 allowed,
+   and the signoff runs used 458 CPU-minutes (``gyrelle`` 61.7 wall and 447
+   CPU minutes, ``gyrelle_core`` 9.7 and 10.9).
+
+   ==========  ====  ===============  =============
+   bench       runs  minutes per run  total minutes
+   ==========  ====  ===============  =============
+   idle        18    11.6 to 15.1     242
+   blocker     3     28.4 to 31.6     91
+   receiver    8     9.0 to 13.2      84
+   model       3     6.6 to 6.8       20
+   flow        1     3.8              3.8
+   lo_hold     3     0.9 to 1.1       3.0
+   comparator  9     0.3 to 0.4       2.8
+   dac         8     0.3 to 0.4       2.6
+   lo_path     3     0.4 to 0.5       1.3
+   cosim       1     0.9              0.9
+   others      16    under 0.2        1.3
+   ==========  ====  ===============  =============
+
+   The same idle, blocker and receiver runs took 15 to 35% longer than in
+   the run of commit 729edc8 (idle 10.1 to 11.8 minutes a pair, receiver
+   7.3 to 9.6). The sorted extraction is not the cause: a 70 ns LO run of
+   ``model_gain`` took 22,171 iterations and 40.7 s with it and 22,172
+   iterations and 42.0 s with the unsorted one, on an idle machine. The
+   model bench, the flow and the two new faults add about 30 CPU-minutes.
+   The rest is the machine: per-run times moved by a quarter between the
+   two CI runs, and the core's DRC shared the eight cores for its first
+   ten minutes. A 0.5 us window would cut the blocker's running LO by a
+   third, but refits of this run's blocker data over one cycle moved the
+   blocked gain by up to 1.2 dB (ff_hot, order 3), so the blocker keeps its
+   1 us windows. The ripple run of the nominal draw at each corner is not
+   judged (the supply rejection row is held on the seeds alone), and
+   leaving it out would save about 20 CPU-minutes; that is not done yet.
+
+Blocker gain drop between two CI runs
+   At ss_cold the gain drop under the -3 dBm blocker read 0.30 dB in the
+   CI run of commit 729edc8 and 0.002 dB in that of 851d9a3, and at ff_hot
+   -0.01 and -0.10 dB. The circuits were the same, and the extraction
+   differed only in the order of its capacitors. Refitted over the
+   recorded 1 us windows of the later run, the figure holds within 0.035 dB
+   for baseline orders 1 to 4 at every corner (order 5 moves ss_cold by
+   0.2 dB), so it is the simulation, not the fit, that moves it:
+   a 30 mV blocker residue beside a 67 mV tone leaves the gain sensitive
+   to the step control at the 0.3 dB level. The row holds by 0.7 dB in
+   both runs.
+
 Crossed corners
 ---------------
 
