@@ -991,14 +991,14 @@ Minutes of each bench, third cut
 Blocker gain drop between two CI runs
    At ss_cold the gain drop under the -3 dBm blocker read 0.30 dB in the
    CI run of commit 729edc8 and 0.002 dB in that of 851d9a3, and at ff_hot
-   -0.01 and -0.10 dB. The circuits were the same, and the extraction
+   0.15 and -0.10 dB. The circuits were the same, and the extraction
    differed only in the order of its capacitors. Refitted over the
    recorded 1 us windows of the later run, the figure holds within 0.035 dB
    for baseline orders 1 to 4 at every corner (order 5 moves ss_cold by
    0.2 dB), so it is the simulation, not the fit, that moves it:
-   a 30 mV blocker residue beside a 67 mV tone leaves the gain sensitive
-   to the step control at the 0.3 dB level. The row holds by 0.7 dB in
-   both runs.
+   a blocker residue of about 110 mV beside a 64 mV tone at the output
+   leaves the gain sensitive to the step control at the 0.3 dB level. The
+   row holds by 0.7 dB in both runs.
 
 Crossed corners
 ---------------
