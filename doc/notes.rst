@@ -562,7 +562,10 @@ Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    for tt sample 1 (I), where this run gave 35.9 dB. The two runs had the
    same circuits, but Magic listed the extracted capacitors in another
    order in each clone, which changes ngspice's sums at rounding level;
-   that alone moved the figure by 3 dB. ``layout/pex.py`` now writes the
+   that alone moved the figure by 3 dB. The CI run of commit 851d9a3, on
+   the same circuits with the extraction sorted (below), gave 32.7 to
+   70.8 dB, 12 of the 30 values under 40 dB (32.7 dB at ss_cold sample 2).
+   ``layout/pex.py`` now writes the
    capacitors sorted by their nodes and renumbered, and the merged
    extractions of two clones then give the same netlist line for line
    (the transistors were already listed in one order, so the mismatch draw

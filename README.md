@@ -28,29 +28,34 @@ loads.
 
 ## Results
 
-Every figure below comes from the CI `signoff run` of commit 729edc8 (a clean
-clone, `.ci/run`, 55.7 minutes on eight cores), at the three corners of the
+Every figure below comes from the CI `signoff run` of commit 851d9a3 (a clean
+clone, `.ci/run`, 62.7 minutes on eight cores and 458 CPU-minutes, both over
+their limits of 60 minutes and 240 CPU-minutes), at the three corners of the
 specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and,
 where the row asks, five mismatch seeds. The whole-receiver benches simulate
 the drawn core from its extracted capacitance and every other block from its
-schematic, so each figure is marked extracted core or schematic.
+schematic, so each figure is marked extracted core, schematic or model. The
+datasheet (`doc/datasheet.rst`) gives the same run's figures with min, typ
+and max.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| conversion gain after calibration, I and Q | at least 20 dB | 22.02 dB (22.02 to 22.30) | ff_hot | extracted core | met |
+| conversion gain after calibration, I and Q | at least 20 dB | 22.03 dB (22.03 to 22.31) | ff_hot | extracted core | met |
 | 40 MHz rejection, I output | at least 20 dB | 28.7 dB (28.7 to 34.5) | ff_hot | extracted core | met |
-| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.30 dB (-0.01 to 0.30) | ss_cold | extracted core | met |
+| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.03 dB (-0.10 to 0.03) | tt | extracted core | met |
 | residual offset, LO running | at most 6 mV | 2.93 mV | ss_cold, seed 4 | extracted core | met |
 | calibration time | at most 8 us | 5.55 us | ss_cold | extracted core | met |
-| supply rejection, 10 mV at 2 MHz | at least 40 dB | 33.0 dB (33.0 to 60.9; 22 of 30 met) | tt, seed 3 | extracted core | missed, open |
+| supply rejection, 10 mV at 2 MHz | at least 40 dB | 32.7 dB (32.7 to 70.8; 18 of 30 met) | ss_cold, seed 2 | extracted core | missed, open |
 | power at tt | at most 24 mW | 15.7 mW | tt | extracted core | met |
+| model gain less transistor gain | -1 to 1 dB | 0.33 dB (-0.11 to 0.33) | ff_hot | model and extracted core | met |
+| logic testbench and reset test, failures | 0 | 0 (92 calibrations, 16 reset tests) | | RTL in Icarus | met |
+| routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 77.6 ns, 0.131 ns | slow and fast | OpenROAD on sky130hd | met |
 | TIA phase margin, differential and common-mode feedback | at least 45 deg | 98.1 and 68.0 deg | ss_cold, tt | schematic | met |
 | TIA self-bias loop phase margin | at least 45 deg | 105.2 deg | ss_cold | schematic | met |
 | bias loops: references and bandgap | at least 45 deg | 80.1 and 68.0 deg | tt, ss_cold | schematic | met |
 | start-up current ratio | 0.9 to 1.1 | 1.085 (0.983 to 1.085) | ss_cold | extracted core | met |
 | noise figure, an estimate from .noise (stretch) | at most 12 dB | 18.5 dB | ss_cold | extracted core | missed |
-| image rejection under mismatch (stretch) | at least 30 dB | 40.1 dB | tt, seed 3 | extracted core | met |
-| I/Q phase error of the outputs | reported | 0.77, 0.66, 1.35 deg | tt, ss_cold, ff_hot | extracted core | reported |
+| image rejection under mismatch (stretch) | at least 30 dB | 40.8 dB | tt, seed 3 | extracted core | met |
 | switch pair resistance | at most 25 ohm | 15.3 ohm | ss_cold | extracted core | met |
 | slowest gate-line edge (lo_path, core_edges) | at most 80 ps | 71.3 and 71.6 ps | ss_cold | extracted core | met |
 | DAC step | 1.35 to 1.65 mV | 1.489 mV (1.489 to 1.509) | ss_cold | schematic | met |
@@ -62,18 +67,18 @@ schematic, so each figure is marked extracted core or schematic.
 The drawn core (`signoff/gyrelle_core.toml`, same run) passes the kit's
 KLayout DRC deck and Magic's full rules with no error, matches its schematic
 in LVS, and is 472,290 um2 (about 546 by 865 um). Its picture is
-`doc/gyrelle_switch_bank.png`. Both planted faults are caught: a pre-driver
-enable tied high (`lo_held_in_reset`) and a switch gate on the wrong line
-(LVS).
+`doc/gyrelle_switch_bank.png`. All four planted faults are caught: a
+pre-driver enable tied high (`lo_held_in_reset`), a switch gate on the wrong
+line (LVS), the DAC's MSB drawn at bit 4's width (`dac_mid_code_dnl`, which
+also moves the model's DNL parameter) and the calibration's decision left
+uninverted after the swap (`logic_bench`).
 
-The supply rejection is open. On the extracted core the path nodes carry
-differential ripple from the two switch rows' unequal coupling to the gate
-lines, and the paired runs that measure the ripple no longer cancel to the
-microvolt, so the figure scatters by several dB; the design notes give the
-attempts and the next steps. Not built yet: the Python model and its
-agreement row, the self-checking logic bench, the OpenROAD flow of the
-logic, two of the four planted faults and the recalibration run with a
-carrier present. These are listed with their reasons in `signoff/pending`.
+The supply rejection is open after four attempts. On the extracted core the
+path nodes carry differential ripple from the two switch rows' unequal
+coupling to the gate lines; the design notes give the attempts and the next
+steps. The recalibration run with a carrier present is a make target
+outside CI (`make recalibration`), and the CI run's wall time and CPU
+minutes are over their limits; both are in the design notes.
 
 ## Ports
 
