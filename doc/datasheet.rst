@@ -37,18 +37,18 @@ Features:
 Pins
 ----
 
-=========================  ========  =========  ===========================================  =========================================================
-Pin                        Type      Direction  Allowed range                                Function
-=========================  ========  =========  ===========================================  =========================================================
-VDD                        supply    input      1.62 to 1.98 V                               shared with the digital core
-VSS                        ground    input      0 V
-RFP, RFN                   analog    input      100 ohm differential source, up to -3 dBm    RF port, AC-coupled on chip (51 pF each), biased to VRF
-CLK2X                      clock     input      CMOS, 0 to VDD, 600 to 900 MHz               twice the LO; AC-coupled self-biased input stage
-CLKCAL                     clock     input      CMOS, 0 to VDD, 10 MHz                       calibration clock
-RST_N                      digital   input      CMOS, low for at least 5 us                  active-low reset; its release starts a calibration
-OUTIP, OUTIN, OUTQP, OUTQN analog    output     1 pF load each, common mode about 0.55 V     baseband outputs, I and Q
-CAL_DONE                   digital   output     CMOS, 50 fF load                             high once the trim codes are applied and the LO runs
-=========================  ========  =========  ===========================================  =========================================================
+==========================  =======  =========  =========================================  =======================================================
+Pin                         Type     Direction  Allowed range                              Function
+==========================  =======  =========  =========================================  =======================================================
+VDD                         supply   input      1.62 to 1.98 V                             shared with the digital core
+VSS                         ground   input      0 V
+RFP, RFN                    analog   input      100 ohm differential source, up to -3 dBm  RF port, AC-coupled on chip (51 pF each), biased to VRF
+CLK2X                       clock    input      CMOS, 0 to VDD, 600 to 900 MHz             twice the LO, into an AC-coupled self-biased inverter
+CLKCAL                      clock    input      CMOS, 0 to VDD, 10 MHz                     calibration clock
+RST_N                       digital  input      CMOS, low for at least 5 us                active-low reset, whose release starts a calibration
+OUTIP, OUTIN, OUTQP, OUTQN  analog   output     1 pF load each, common mode about 0.55 V   baseband outputs, I and Q
+CAL_DONE                    digital  output     CMOS, 50 fF load                           high once the trim codes are applied and the LO runs
+==========================  =======  =========  =========================================  =======================================================
 
 Operating conditions
 --------------------
@@ -86,7 +86,7 @@ corner in the same run.
 Two rows are not met. The supply rejection misses the specification's
 40 dB in 12 of its 30 draws (32.7 dB at worst, ss_cold seed 2), because the
 drawn core's two switch rows couple unequally to the gate lines and leave
-differential ripple at the path nodes; the design notes give the attempts.
+differential ripple at the path nodes. The design notes give the attempts.
 The noise figure, a stretch row, is an estimate of 17.7 to 18.5 dB from
 ``.noise`` against 12 dB, set by Rin's thermal noise. The blocker's gain
 drop is a small difference of two fitted gains, and it moved by 0.3 dB
@@ -97,21 +97,22 @@ here), so its figures are good to about 0.3 dB.
 Calibration
 -----------
 
-The logic runs the sequence below on both channels in parallel. Each
-decision sets the trial bit, allows two clocks to settle and strobes the
-comparator on the fourth. The final code is the rounded mean of the two
+The logic runs the sequence below on both channels in parallel, each step
+starting on the CLKCAL rising edge given (counted from RST_N's release).
+Each decision sets the trial bit, allows two clocks to settle and strobes
+the comparator on the fourth. The final code is the rounded mean of the two
 searches, which cancels the comparator's own offset.
 
-=================  ================  ==========================================
-Step               Clocks            State
-=================  ================  ==========================================
-Reset released     4                 LO held low, path nodes shorted to VRF, DAC at mid code
-First search       24                six decisions of four clocks
-Swap               2                 comparator inputs exchanged, decision inverted
-Second search      24                six decisions
-Average            2                 (first + second + 1) / 2 applied to the DAC
-Release            1                 short_bb off, lo_en on, CAL_DONE high
-=================  ================  ==========================================
+======  =====================================================
+Edges   Step
+======  =====================================================
+1-3     settle at mid code, LO held, path nodes shorted to VRF
+4-27    first search, six decisions of four clocks
+28-29   swap the comparator inputs, invert the decision
+30-53   second search
+54-55   resolve the last bit, apply (first + second + 1) / 2
+56      short_bb off, lo_en on, CAL_DONE high
+======  =====================================================
 
 CAL_DONE rises on the 56th CLKCAL edge after RST_N is released, 5.55 us
 with a 10 MHz clock. RST_N must stay low for at least 5 us, so that a

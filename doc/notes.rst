@@ -1021,7 +1021,7 @@ run after the fix, and ``cosim`` was run again after the change of reltol
 
 ==============================  ======  ======  ======  ======  ======  ======  ======  ===========
 figure                          ss hot  ff hot  ff      ss      ff      sf      fs      budget
-                                        1.62 V  cold    low RC  high RC
+                                        1.62 V  cold    low RC  hi RC
 ==============================  ======  ======  ======  ======  ======  ======  ======  ===========
 core: slowest edge (ps)         75.0    66.0    47.4    71.1    57.2    62.0    57.9    80
 core: line crossing (V)         0.06    0.14    0.10    0.00    0.26    0.04    0.12    below 1.0
