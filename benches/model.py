@@ -134,7 +134,7 @@ def measure_blocks(folder, header, cells):
 
 
 def transistor_gain(folder, header, cells):
-    """The integrator's uncalibrated whole-receiver run and its measurement."""
+    """The uncalibrated whole-receiver run and its measurement."""
     if not os.path.exists("benches/model_gain.sp"):
         raise BenchError("benches/model_gain.sp is not in the tree")
     entry = getattr(measure, "BENCHES", {}).get("model_gain")
