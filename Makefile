@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl logic layout picture receiver sim flow test check refit path-ripple crossings points recalibration plots clean
+.PHONY: all setup rtl logic layout picture receiver sim flow test check refit path-ripple crossings points recalibration plots datasheet clean
 
 all: rtl layout
 
@@ -102,6 +102,11 @@ recalibration: setup rtl layout
 # transistor points beside it
 plots: setup
 	$(PYTHON_VENV)/bin/python model/plots.py model/data/parameters_tt.json model/data/transistor_points.csv --out doc
+
+# the datasheet's tables and curves from the recorded sign-off run in doc/records
+# (python3 doc/record.py CLONE "RUN" copies a finished run there first)
+datasheet: plots
+	$(PYTHON_VENV)/bin/python doc/characteristics.py doc/characteristics.rst
 
 test: setup
 	$(PYTHON_VENV)/bin/python -m pytest -q tests

@@ -62,6 +62,8 @@ def main(argv):
         writer.writerows(figures)
     with open(os.path.join(RECORDS, "run.txt"), "w") as handle:
         handle.write(run + "\n")
+        handle.write("Written by doc/record.py: the values tables, the figures of the nominal runs and the\n"
+                     "model's tt parameters (model/data/parameters_tt.json) are copies from that run.\n")
     return 0
 
 

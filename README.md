@@ -122,7 +122,7 @@ make crossings       # block benches at the corner crossings
 make points          # blocker runs at 20 and 80 MHz and at +3 and +6 dBm, for the datasheet
 make recalibration   # operation with a -28 dBm carrier, 5 us of reset and a second calibration
 make picture         # doc/gyrelle_switch_bank.png from the built layout
-make plots           # the datasheet's curves from the recorded model parameters and transistor points
+make datasheet       # the datasheet's tables and curves from the recorded run, model parameters and transistor points
 ```
 
 `make logic` runs the calibration logic's testbench in Icarus and `make flow`
