@@ -10,7 +10,9 @@ Gyrelle receiver recalibrated with a -28 dBm carrier at the LO frequency
 * the carrier, 5 us of reset with the carrier still on, a second
 * calibration, and a residual window once the carrier has stopped
 .param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=0.5u
-.param t_carrier={t_lo+t_settle+t_window} t_operate=1u t_hold=5u
+.param t_carrier={t_lo+t_settle+t_window} t_operate=0.95u t_hold=5u
+* 0.95 us of operation puts the second release 50 ns before a CLKCAL edge, as
+* the first one is
 .param t_reset={t_carrier+t_operate} t_release2={t_reset+t_hold}
 * The carrier stops 50 ns before the second CAL_DONE (5.55 us after release),
 * so the residual is read on a terminated port as the row asks.
@@ -110,8 +112,8 @@ echo "recalibration_time_us = $&recalibration_time_us"
 let before_reset = t_reset - 10n
 meas tran first_code_i find code_i at=$&before_reset
 meas tran first_code_q find code_q at=$&before_reset
-meas tran second_code_i find code_i at=$&second_stop
-meas tran second_code_q find code_q at=$&second_stop
+meas tran second_code_i find code_i at=$&second_start
+meas tran second_code_q find code_q at=$&second_start
 echo "trim_code_first = $&first_code_i"
 echo "trim_code_first = $&first_code_q"
 echo "trim_code_recalibrated = $&second_code_i"
