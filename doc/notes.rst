@@ -665,6 +665,38 @@ The DAC fault moves the model's residual down
    rounds more finely. The model does not flag a DAC that is not
    monotonic.
 
+Recalibration with a carrier
+----------------------------
+
+``make recalibration`` (``benches/recalibration.sp``, outside CI) runs the
+receiver through a first calibration, 0.7 us of LO without a carrier (the
+first residual window), about a microsecond of operation with a -28 dBm
+carrier at exactly the LO frequency, 5 us of RST_N low with the carrier
+still on, a second calibration, and a second residual window once the
+carrier has stopped, 50 ns before CAL_DONE. It prints both calibrations'
+times and codes and both residual offsets.
+
+First run, CLK2X running through the reset
+   With CLK2X left running through the second reset and calibration, the
+   run at tt had not finished when ``signoff sim`` stopped it at its
+   120-minute limit (95 CPU-minutes, part of them at low priority beside a
+   CI run). The 900 MHz input stage kept the time step short through
+   10.5 us of reltol 1e-5. CLK2X now stops at the second reset and starts
+   again 0.3 us after CAL_DONE, as in every other whole-receiver bench
+   (``lo_hold`` shows that the gates stay low with CLK2X running).
+
+Second run, at tt (commit 851d9a3's circuits, 2,791 s)
+   The carrier moved the I output by 49.1 mV during operation. After 5 us
+   of reset the second calibration left 1.04 mV on I and 1.97 mV on Q,
+   against 1.04 and 1.96 mV after the first, so the reset cleared the
+   carrier's charge from the coupling capacitors. The second calibration
+   took 5.50 us instead of 5.55, because its release fell on a CLKCAL edge
+   (17.55 us) and that edge was already counted. The second trim codes
+   were not printed: their measure was placed at the last time point,
+   which ngspice counts as outside the run. The deck now reads them at the
+   start of the residual window and puts the second release 50 ns before
+   an edge, as the first.
+
 Measurement
 -----------
 
