@@ -685,17 +685,32 @@ First run, CLK2X running through the reset
    again 0.3 us after CAL_DONE, as in every other whole-receiver bench
    (``lo_hold`` shows that the gates stay low with CLK2X running).
 
-Second run, at tt (commit 851d9a3's circuits, 2,791 s)
-   The carrier moved the I output by 49.1 mV during operation. After 5 us
-   of reset the second calibration left 1.04 mV on I and 1.97 mV on Q,
-   against 1.04 and 1.96 mV after the first, so the reset cleared the
-   carrier's charge from the coupling capacitors. The second calibration
-   took 5.50 us instead of 5.55, because its release fell on a CLKCAL edge
-   (17.55 us) and that edge was already counted. The second trim codes
-   were not printed: their measure was placed at the last time point,
-   which ngspice counts as outside the run. The deck now reads them at the
-   start of the residual window and puts the second release 50 ns before
-   an edge, as the first.
+Second run, every corner (deck of commit 9434770)
+   Nominal draw, 41 to 47 minutes a corner on one core each.
+
+   =====================================  =======  =======  =======
+   figure                                 tt       ss_cold  ff_hot
+   =====================================  =======  =======  =======
+   first calibration (us)                 5.552    5.552    5.551
+   first trim codes, I and Q              31, 31   31, 31   31, 31
+   residual after the first, I (mV)       1.04     0.92     1.12
+   residual after the first, Q (mV)       1.96     2.14     1.90
+   carrier's shift of the I output (mV)   49.1     -99.8    21.4
+   second calibration (us)                5.502    5.502    5.502
+   residual after the second, I (mV)      1.04     0.86     1.41
+   residual after the second, Q (mV)      1.97     2.20     2.00
+   =====================================  =======  =======  =======
+
+   After 5 us of reset with the carrier still on, the second calibration
+   left every residual within 0.3 mV of the first and under 2.2 mV, so the
+   reset clears the carrier's charge from the coupling capacitors at every
+   corner and the specification's 6 mV holds. The second calibration took
+   5.50 us instead of 5.55, because its release fell on a CLKCAL edge
+   (17.55 us) and that edge was already counted, which the logic allows.
+   The second trim codes were not printed: their measure was placed at
+   the last time point, which ngspice counts as outside the run. The deck
+   now reads them at the start of the residual window and puts the second
+   release 50 ns before an edge, as the first.
 
 Measurement
 -----------

@@ -76,9 +76,14 @@ uninverted after the swap (`logic_bench`).
 The supply rejection is open after four attempts. On the extracted core the
 path nodes carry differential ripple from the two switch rows' unequal
 coupling to the gate lines; the design notes give the attempts and the next
-steps. The recalibration run with a carrier present is a make target
-outside CI (`make recalibration`), and the CI run's wall time and CPU
-minutes are over their limits; both are in the design notes.
+steps. The CI run's wall time and CPU minutes are over their limits, and
+the design notes say where they went.
+
+Outside CI, `make recalibration` runs the receiver with a -28 dBm carrier at
+the LO frequency, holds RST_N low for 5 us with the carrier still on and
+calibrates again. On the nominal draw the second calibration left 0.86 to
+2.20 mV over the three corners, within 0.3 mV of the first, against the
+specification's 6 mV (deck of commit 9434770, recorded in the design notes).
 
 ## Ports
 
