@@ -117,7 +117,10 @@ Edges   Step
 CAL_DONE rises on the 56th CLKCAL edge after RST_N is released, 5.55 us
 with a 10 MHz clock. RST_N must stay low for at least 5 us, so that a
 carrier present before the reset has decayed from the coupling capacitors
-before the first comparison.
+before the first comparison. In a whole-receiver run with a -28 dBm carrier
+at the LO frequency, held through a 5 us reset, the second calibration left
+0.86 to 2.20 mV over the three corners on the nominal draw, within 0.3 mV of
+the first (``make recalibration``, deck of commit 9434770).
 
 Typical curves
 --------------
