@@ -712,6 +712,13 @@ Second run, every corner (deck of commit 9434770)
    now reads them at the start of the residual window and puts the second
    release 50 ns before an edge, as the first.
 
+Third run, at tt (deck of commit b83afa3, 2,660 s)
+   Both calibrations took 5.552 us and ended on codes 31 and 31. The
+   residuals were 1.04 and 1.96 mV after the first and 1.04 and 2.01 mV
+   after the second, and the carrier moved the I output by 53.3 mV during
+   its 0.95 us of operation. Every figure printed, and the run ended
+   without an error.
+
 Measurement
 -----------
 
