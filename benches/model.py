@@ -148,10 +148,13 @@ def transistor_gain(folder, header, cells):
         listed = function(tables, params)
     except (measure.MeasurementError, KeyError) as error:
         raise BenchError(f"model_gain: {error}")
-    # the I channel's offset shift comes first
+    # The model adds one LO offset shift to every draw, so it takes the channel
+    # whose shift is larger (Q at tt, -4.6 mV against +3.3 mV on I).
     printed = {}
     for name, value in listed:
-        printed.setdefault(name, value)
+        if name == "lo_offset_shift_mv" and name in printed:
+            value = max(printed[name], value, key=abs)
+        printed[name] = value if name == "lo_offset_shift_mv" else printed.get(name, value)
     for name in ("transistor_gain_i_db", "lo_offset_shift_mv"):
         if name not in printed or not math.isfinite(printed[name]):
             raise BenchError(f"model_gain printed no {name}")

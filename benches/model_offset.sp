@@ -11,6 +11,8 @@ vrst rst_n 0 {vdd}
 xbias rst_n vrf vbt vbd vbc vdd 0 gyrelle_bias
 
 * path nodes shorted to vrf as during calibration
+* 100 ohm stands for the short_bb switch, and the capacitor does nothing at the
+* operating point
 rsrc_p vrf bb_ip 100
 rsrc_n vrf bb_in 100
 cpath_p bb_ip 0 125p

@@ -22,6 +22,8 @@ vrst rst_n 0 {vdd}
 xbias rst_n vrf vbt vbd vbc vdd 0 gyrelle_bias
 vsrc_p src_p vrf dc 0 ac 0.5
 vsrc_n src_n vrf dc 0 ac 0.5 180
+* the port behind the path capacitor, as in tia_ac (100 ohm and the first cut's
+* 125 pF; the gain is read across the path nodes, so the capacitor sets no figure)
 rsrc_p src_p bb_ip 100
 rsrc_n src_n bb_in 100
 cpath_p bb_ip 0 125p

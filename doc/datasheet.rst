@@ -134,7 +134,11 @@ the model (0.25 dB against about 0.05 dB at +6 dBm and tt), so the model's
 OOB B1dB at 40 MHz is an upper bound, and the transistor points are the
 figures to design with. The residual-offset histogram draws the DAC's
 mid-code DNL and the comparator offset from their measured spreads and adds
-the offset that the running LO leaves in the first microsecond.
+the offset that the running LO leaves in the first microsecond. In the
+recorded run that shift was taken from the I channel (+3.3 mV). The model
+bench now takes the larger channel (-4.6 mV on Q at tt), which puts the 99.9%
+point at 6.2 mV, above the 2.9 mV worst of the transistor runs, so the
+histogram is a conservative bound.
 
 .. image:: model_gain.png
 

@@ -719,6 +719,32 @@ Third run, at tt (deck of commit b83afa3, 2,660 s)
    its 0.95 us of operation. Every figure printed, and the run ended
    without an error.
 
+LO offset shift taken from the I channel alone
+   The model adds one offset shift, the one the running LO leaves at mid
+   code, to every residual draw. The first model bench took it from the I
+   channel (+3.28 mV at tt) and dropped Q's (-4.56 mV), so the histogram's
+   99.9% point (4.08 mV in the CI run of commit 851d9a3) came from the
+   smaller of the two. The bench now takes the shift of larger magnitude,
+   and a ``model`` run at tt with it gave 6.17 mV, over the specification's
+   6 mV, with the gain error unchanged at +0.121 dB. The transistor
+   residuals after calibration are 2.93 mV at worst over 30 draws, so the
+   model's shift, taken at mid code without calibration 0.2 to 0.7 us after
+   the LO starts, overstates what the calibrated receiver sees. The plot in
+   the datasheet is still drawn from the CI run's parameters (the I shift)
+   until the next recorded run.
+
+Waveforms of the model's transistor run
+   Read from the CI run of commit 851d9a3 at tt (``model_gain.dat``). The
+   differential outputs sit within a millivolt of zero at mid code until
+   the LO starts at 6.3 us, and then carry the 2 MHz tone (about 64 mV on
+   I). The few millivolts of the coupling capacitors' tail are not
+   visible at that scale. The I output's common
+   mode stands at 0.563 V from the start of the run, unlike the calibrated
+   receiver runs, whose common mode starts near 0 V (see "TIA common mode
+   rises slowly at the start of each receiver run"). It dips by 30 mV when
+   short_bb opens and the LO starts, and wanders by about 15 mV in the
+   window, which the differential tone fit does not see.
+
 Measurement
 -----------
 

@@ -131,7 +131,7 @@ def main(argv=None):
                    os.path.join(run_dir, "flow.log"), env, work)
         minutes = (time.monotonic() - start) / 60
 
-        # OpenSTA on 6_final.odb with the flow's OpenRCX parasitics, one Liberty a session
+        # OpenSTA on 6_final.odb with the flow's OpenRCX parasitics, one Liberty to each openroad process
         slacks = {}
         for corner, liberty in LIBERTY.items():
             corner_env = dict(env, FLOW_RESULTS=results, FLOW_SDC=SDC,

@@ -1,4 +1,4 @@
-# worst setup and hold slack of the routed design, one corner a session
+# worst setup and hold slack of the routed design, one corner to each openroad process
 
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_liberty $::env(FLOW_LIBERTY)
