@@ -60,14 +60,16 @@ flow:
 	python3 flow/run.py --out build/flow
 
 # every fitted figure again with other baseline orders and a window 0.2 us
-# later, on runs made 0.2 us longer (outside CI, about 45 CPU-minutes)
-REFIT_BENCHES := receiver blocker idle
+# later, on runs made 0.2 us longer (outside CI, about 45 CPU-minutes); the
+# nominal idle draw is run as a pair here
 refit: setup rtl layout
-	for bench in $(REFIT_BENCHES); do \
+	for bench in receiver blocker; do \
 	  out=build/refit/$$bench; \
 	  signoff sim signoff/gyrelle.toml $$bench --corner $(CORNER) --samples 0 --at t_extra=0.2e-6 --out $$out || exit 1; \
 	  $(PYTHON_VENV)/bin/python benches/measure.py $$bench --refit --dir $$out/spec/$$bench/$(CORNER)_t_extra_2e-07 || exit 1; \
 	done
+	signoff sim signoff/gyrelle.toml idle --corner $(CORNER) --samples 0 --at t_extra=0.2e-6 --at paired=1 --out build/refit/idle
+	$(PYTHON_VENV)/bin/python benches/measure.py idle --refit --dir build/refit/idle/spec/idle/$(CORNER)_paired_1.0_t_extra_2e-07
 
 # supply ripple at the path nodes and TIA outputs, with every supply group
 # rippled and then the LO path, the TIAs and the bias each left quiet

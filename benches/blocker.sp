@@ -3,13 +3,14 @@ Gyrelle receiver small-signal gain at 2 MHz offset, alone and with a -3 dBm bloc
 .include $ROOT/circuits/gyrelle_rx.spice
 .include $ROOT/circuits/gyrelle_cal.spice
 .include $ROOT/benches/gyrelle_env.spice
+.include $ROOT/benches/gyrelle_clk2x.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
 * Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
 * less, and at the default 1e-3 a trim code moved by one with the time step.
 .option reltol=1e-5
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_blocker_settle=0.5u t_extra=0
+.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_blocker_settle=0.2u t_extra=0
 .param ripple=0 f_ripple=2e6
 .param offset_in_band=2e6 offset_blocker=40e6
 .param incident_in_band=5m
@@ -18,6 +19,7 @@ Gyrelle receiver small-signal gain at 2 MHz offset, alone and with a -3 dBm bloc
 .param t_blocker={t_lo+t_settle+t_window+t_extra}
 
 .csparam t_lo={t_lo}
+.csparam t_blocker={t_blocker}
 .csparam f_lo={f_lo}
 .csparam offset_in_band={offset_in_band}
 .csparam offset_blocker={offset_blocker}
@@ -40,12 +42,20 @@ rport_n src_n rfn 50
 set num_threads=1
 
 save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(cal_done)
-* The LO runs at the default reltol and trtol: at trtol 14 the blocked gain
-* scattered by 0.2 dB from one window to the next. The stop is deleted before
-* resuming, since its condition stays true.
+* The LO runs at the default reltol. Until the blocker starts it runs at twice
+* the default trtol, which costs a third less and reads the gain alone about
+* 0.08 dB higher (so the drop reads larger); from the blocker on it runs at the
+* default, since at 14 the blocked gain scattered by 0.2 dB from one window to
+* the next. ngspice sets trtol from xtrtol whenever an analysis resumes. Each
+* stop is deleted before resuming, since its condition stays true.
 stop when time > $&t_lo
 run
 option reltol=1e-3
+set xtrtol=14
+delete all
+stop when time > $&t_blocker
+resume
+set xtrtol=7
 delete all
 resume
 

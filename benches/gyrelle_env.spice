@@ -1,12 +1,8 @@
-* Receiver environment shared by the whole-receiver testbenches
+* Receiver environment shared by the whole-receiver testbenches, all but CLK2X
 
 * supply through the package, with optional ripple from t_lo
 vsupply supply 0 dc {vdd} sin({vdd} {ripple} {f_ripple} {t_lo})
 rsupply supply vdd 0.5
-
-* CLK2X starts after calibration, since the receiver gates it while the LO is held
-vclk2x clk2x_source 0 pulse(0 {vdd} {t_lo} 50p 50p {0.5/(2*f_lo)-50p} {1/(2*f_lo)})
-rclk2x clk2x_source clk2x 50
 
 * calibration clock and reset
 vclkcal clkcal_source 0 pulse(0 {vdd} 50n 50p 50p {50n-50p} 100n)

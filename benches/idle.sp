@@ -3,13 +3,14 @@ Gyrelle receiver idle, port terminated: calibration, then the LO running with 10
 .include $ROOT/circuits/gyrelle_rx.spice
 .include $ROOT/circuits/gyrelle_cal.spice
 .include $ROOT/benches/gyrelle_env.spice
+.include $ROOT/benches/gyrelle_clk2x.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
 * Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
 * less, and at the default 1e-3 a trim code moved by one with the time step.
 .option reltol=1e-5
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=0.5u t_extra=0
+.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.1u t_window=0.5u t_extra=0
 .param ripple=10m f_ripple=2e6
 
 .csparam t_release={t_release}

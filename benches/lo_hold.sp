@@ -10,6 +10,10 @@ Gyrelle LO held in reset with CLK2X running
 .param f_lo=450e6 t_release=1 t_lo=5n
 .param ripple=0 f_ripple=2e6
 
+* a pulse, whose corners make the steps land on every edge while the LO is held
+vclk2x clk2x_source 0 pulse(0 {vdd} {t_lo} 50p 50p {0.5/(2*f_lo)-50p} {1/(2*f_lo)})
+rclk2x clk2x_source clk2x 50
+
 rport_p rfp 0 50
 rport_n rfn 0 50
 

@@ -220,19 +220,24 @@ def blocker(tables, params, degree=3, delay=0.0):
 
 
 def idle(tables, params, degree=1, delay=0.0):
-    quiet, rippled = tables["quiet/idle"], tables["ripple/idle"]
+    """Residual offset and power from the quiet run, and the ripple rejection from the
+    rippled run less the quiet one where the pair has both (idle_quiet has the first alone)."""
+    quiet, rippled = tables["quiet/idle"], tables.get("ripple/idle")
     start, stop = window(params, "window", delay)
     ripple_frequency = params["f_ripple"]
-    supply, _ = fit_tones(column(rippled, "time"), column(rippled, "v(supply)"), start, stop, [ripple_frequency],
-                          degree=0, resampled=False)
+    if rippled is not None:
+        supply, _ = fit_tones(column(rippled, "time"), column(rippled, "v(supply)"), start, stop,
+                              [ripple_frequency], degree=0, resampled=False)
     figures = []
     for plus, minus in (("v(outip)", "v(outin)"), ("v(outqp)", "v(outqn)")):
         before = (column(quiet, "time"), differential(quiet, plus, minus))
+        figures.append(("residual_offset_mv", abs(window_mean(*before, start, stop)) * 1e3))
+        if rippled is None:
+            continue
         after = (column(rippled, "time"), differential(rippled, plus, minus))
         # One cycle of the difference: a sloped baseline takes up what is left of the
         # ripple's start transient, and from order 4 up a polynomial absorbs the cycle itself.
         tone, _ = fit_difference(before, after, start, stop, [ripple_frequency], degree)
-        figures.append(("residual_offset_mv", abs(window_mean(*before, start, stop)) * 1e3))
         figures.append(("ripple_rejection_db", db(abs(supply[0]) / abs(tone[0]))))
     current = -column(quiet, "i(vsupply)")
     power = window_mean(column(quiet, "time"), current * column(quiet, "v(vdd)"), start, stop)
@@ -325,6 +330,7 @@ BENCHES = {"receiver": (receiver, ["receiver"], "receiver"),
            "blocker": (blocker, ["blocker"], "blocker"),
            "model_gain": (model_gain, ["model_gain"], "model_gain"),
            "idle": (idle, ["quiet/idle", "ripple/idle"], "quiet/idle"),
+           "idle_quiet": (idle, ["quiet/idle"], "quiet/idle"),
            "path_ripple": (path_ripple, ["path_ripple_quiet", "path_ripple_ripple"], "path_ripple")}
 
 

@@ -45,9 +45,7 @@ rlow_q0 dac_q0 0 100
 rswap swap 0 100
 rstrobe strobe 0 100
 
-* CLK2X from t_lo
-vclk2x clk2x_source 0 pulse(0 {vdd} {t_lo} 50p 50p {0.5/(2*f_lo)-50p} {1/(2*f_lo)})
-rclk2x clk2x_source clk2x 50
+.include $ROOT/benches/gyrelle_clk2x.spice
 
 * 100 ohm differential port
 vnear_p src_p 0 sin(0 {incident_in_band} {f_lo+offset_in_band} {t_lo})

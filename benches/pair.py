@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Run a deck twice on one mismatch draw, without and with its supply ripple, then measure the pair.
 
+The nominal draw runs without ripple alone: the rows that the rippled run serves are held on
+the mismatch samples, so its figures at the nominal draw would be judged nowhere. A run with
+--at paired=1 (make refit) gets the pair on the nominal draw too.
+
 ngspice cannot rerun the calibration logic after a reset (Icarus refuses a second run of the same
 compiled design in one process), so the two runs are two processes on the same header and netlist,
 which give them the same mismatch draw.
@@ -53,9 +57,17 @@ def main(argv):
     # parameters that the run moves (--at), which must override the deck's own
     moved = {key[len("SIGNOFF_"):].lower(): value for key, value in environment.items()
              if key.startswith("SIGNOFF_") and key[len("SIGNOFF_"):] not in STANDARD}
+    seed = environment.get("SIGNOFF_SEED")
+    if seed is None:
+        print(f"{bench}: SIGNOFF_SEED is not set; this runs under signoff as a command bench", file=sys.stderr)
+        return 1
+    paired = float(moved.pop("paired", "0") or "0") != 0
+    runs = [("quiet", {**moved, "ripple": "0"})]
+    if seed.strip() or paired:
+        runs.append(("ripple", moved))
     try:
         outputs = {}
-        for run, overrides in (("quiet", {**moved, "ripple": "0"}), ("ripple", moved)):
+        for run, overrides in runs:
             text = deck_text(f"benches/{bench}.sp", header, netlist, overrides)
             outputs[run] = simulate(os.path.join(run_dir, run), text)
     except (OSError, measure.MeasurementError) as error:
@@ -66,13 +78,16 @@ def main(argv):
     # same ones: a different draw or calibration would show here.
     figures = {run: [line.strip() for line in output.splitlines() if FIGURE.match(line.strip())]
                for run, output in outputs.items()}
-    if not figures["quiet"] or figures["quiet"] != figures["ripple"]:
+    if not figures["quiet"]:
+        print(f"{bench}: the quiet run printed no figure", file=sys.stderr)
+        return 1
+    if figures["quiet"] != figures.get("ripple", figures["quiet"]):
         print(f"{bench}: the quiet and rippled runs differ before the ripple: "
               f"{figures['quiet']} against {figures['ripple']}", file=sys.stderr)
         return 1
     for line in figures["quiet"]:
         print(line)
-    return measure.main([bench, "--dir", run_dir])
+    return measure.main([bench if len(runs) == 2 else f"{bench}_quiet", "--dir", run_dir])
 
 
 if __name__ == "__main__":

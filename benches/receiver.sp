@@ -3,6 +3,7 @@ Gyrelle receiver at 450 MHz LO, tones at 2 and 40 MHz offset
 .include $ROOT/circuits/gyrelle_rx.spice
 .include $ROOT/circuits/gyrelle_cal.spice
 .include $ROOT/benches/gyrelle_env.spice
+.include $ROOT/benches/gyrelle_clk2x.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
 * Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or

@@ -59,7 +59,7 @@ Condition                   Min        Typ        Max        Note
 Supply voltage VDD          1.62 V     1.8 V      1.98 V     10 mV of ripple at 2 MHz in the supply rejection row
 Temperature                 -40 C      27 C       85 C
 LO frequency                300 MHz               450 MHz    characterised at 450 MHz
-CLK2X frequency             600 MHz               900 MHz    50 ps edges through 50 ohm in every testbench
+CLK2X frequency             600 MHz               900 MHz    40 ps edges (10 to 90%) through 50 ohm in every testbench
 CLKCAL frequency                       10 MHz                CAL_DONE on the 56th edge
 RST_N low time              5 us
 RF source impedance                    100 ohm               differential

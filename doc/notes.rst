@@ -575,6 +575,33 @@ Attempt 4, matched Rin and Rf, common-mode feedback, bandgap
    difference on the extracted core (both above); the schematic core's
    five ss_cold draws all met it.
 
+Symmetric switch rows, tried on the extraction
+   Before redrawing the rows, the extraction was made symmetric by hand in
+   a scratch copy: each capacitor was averaged with its image under the
+   swap of the two halves (rf_p and rf_n, bb_ip and bb_in, bb_qp and
+   bb_qn, and each middle node of the rf_p row with the one of the same
+   slot in the rf_n row), with the transistors untouched so that the
+   mismatch draws stay those of CI. ``idle`` at ss_cold with two seeds
+   (``signoff sim``, 0.2 us settling as in the CI run of commit 851d9a3)
+   gave 54.6 and 54.9 dB on the nominal draw (55.9 and 45.3 dB in that CI
+   run), 47.4 and 37.2 dB on sample 1 (38.5 and 36.1) and 31.9 and
+   42.1 dB on sample 2 (32.7 and 36.4). The rows' asymmetry sets the
+   nominal draw's tone, but the worst seed keeps a tone of 230 to 250 uV
+   (I) with or without it, so a symmetric redraw alone cannot meet the
+   row. What turns the ripple into that seed's tone was not isolated. The
+   schematic core met the row on its own five draws at ss_cold (45.3 dB),
+   and the gate swing of the switches follows the supply, so a quiet
+   supply for the last LO stage is the way left.
+
+   With the smooth CLK2X edges (see "Where an idle run's time goes") the
+   same two seeds at tt gave 36.98 and 41.33 dB (sample 1) and 37.29 and
+   44.60 dB (sample 2) where the pulse clock gave 43.62 and 46.45 dB and
+   43.33 and 39.28 dB on the same deck: on the extracted core the paired
+   difference moves by up to 6.6 dB with the step pattern alone, while
+   the worst seed at ss_cold is a clean tone 10 times its residue (32.7 dB
+   in the CI run, 32.8 dB refitted 0.1 us earlier, 31.9 dB with the
+   symmetric extraction).
+
 Model
 -----
 
@@ -1070,6 +1097,95 @@ Minutes of each bench, third cut
    1 us windows. The ripple run of the nominal draw at each corner is not
    judged (the supply rejection row is held on the seeds alone), and
    leaving it out would save about 20 CPU-minutes; that is not done yet.
+
+Where an idle run's time goes
+   An ``idle`` run at tt on an idle machine (``rusage`` added to a copy of
+   the deck, nominal draw) took 68 s and 31,736 iterations for the 10.85 us
+   of reset and calibration, 15 s of them in the 5 us of reset, and 225 s
+   and 148,671 iterations for the 0.7 us of running LO. The running LO is
+   three quarters of every whole-receiver run. A sampling profile of a
+   blocker run showed no time outside the device models, the matrix
+   solution and the maths library.
+
+   In the running LO, half of the time points fell within 100 ps after an
+   edge of CLK2X, and the source's ramps were much of the cause: ngspice
+   takes each corner of a pulse source as a breakpoint and cuts the next
+   step to a tenth of the gap between breakpoints, so every edge starts
+   with steps of a few picoseconds. Copies of the deck run 150 ns past
+   the LO start (iterations of the running LO alone):
+
+   ====================================================  ==========  ===========
+   CLK2X source                                          iterations  time points
+   ====================================================  ==========  ===========
+   pulse, 50 ps ramps, as it was                         31,740      6,802
+   sine at 900 MHz, rail to rail                         23,536      4,360
+   tanh edges, 37 ps from 10 to 90%, no corners          24,983      4,648
+   sine squared by two kit inverters                     24,384      4,482
+   ====================================================  ==========  ===========
+
+   The sine is not the clock that the pin table gives, so the decks now
+   drive CLK2X with the tanh clock at 40 ps from 10 to 90%, the same as a
+   50 ps ramp, which cuts the running LO's iterations by a fifth. The same
+   kind of source for CLKCAL cut the calibration's iterations by 13%, but
+   its edges then reach the logic on whatever step crosses them (CAL_DONE
+   moved by 0.95 ns), so CLKCAL stays a pulse. The block benches and the
+   two decks outside CI (``path_ripple`` and ``recalibration``) keep the
+   pulse clock with which their recorded runs were made. With the tanh
+   CLK2X the nominal draw at tt gave: ``receiver`` gains 22.214 and
+   22.235 dB (22.210 and 22.259 in the CI run of commit 851d9a3), 40 MHz
+   rejection 31.58 dB (31.51), I/Q error 0.41 degree (0.79) and image
+   rejection 48.5 dB (42.6), which is the scatter that the I/Q phase
+   showed with the tolerances; ``model`` gain error +0.17 dB (+0.12). At
+   ss_cold and ff_hot the gains read 22.280 and 22.213 dB (22.313 and
+   22.273) and 22.101 and 21.914 dB (22.030 and 22.123), the I/Q error
+   1.05 and 1.51 degrees (0.72 and 1.40) and the image rejection 40.1 and
+   35.4 dB (43.5 and 37.5). With the blocker deck's changes below
+   as well, the drop at tt read 0.031 dB (0.032), and the run's time
+   points fell from 144,104 (pulse clock, 0.5 us wait) to 92,828.
+
+   A smooth source sets no breakpoint, so the steps are left to the
+   truncation error alone. In the running LO at xtrtol 14 the step across
+   the clock's mid-rail crossing was 43 ps (median, at most 89 ps) in the
+   ``receiver`` run at tt, so an edge is taken in one or two steps. The
+   internal edges get the same treatment: with a rail-to-rail sine squared
+   by two kit inverters on a quiet bench supply, the pin's edges read 60
+   to 133 ps from 10 to 90% on the simulator's points, and the period
+   between mid-rail crossings varied by 4.6 ps rms. That is the accuracy that
+   the xtrtol 14 checks above were made at, which the pulse's breakpoints
+   hid at the pin alone. With the LO held, the steps grow to the deck's
+   1 ns and skip the edges altogether (``lo_hold`` showed the pin at 1.87 V
+   on one point and 0.07 V on the next, 1 ns apart), so ``lo_hold`` keeps
+   the pulse.
+
+Shorter windows, checked on recorded runs
+   Windows were moved over the CI run of commit 851d9a3 by refitting its
+   recorded tables (``measure.py`` functions on edited window parameters).
+
+   - ``idle``: a window starting 0.1 us after the LO instead of 0.2 us
+     moved the residual offsets up by 0.0 to 0.3 mV (2.93 to 3.15 mV at
+     worst, against 6 mV) and the supply rejection of each sample by as
+     much as its baseline order moves it (32.8 dB at worst against 32.7,
+     11 of 30 values under 40 dB against 12). The deck now settles 0.1 us.
+   - ``receiver``: 0.5 us windows broke the image rejection (20 to 47 dB
+     on the same draws with the baseline order), and a 1 us window 0.1 us
+     earlier moved it by up to 7.5 dB at ss_cold, so the receiver keeps
+     0.2 us and 1 us.
+   - ``blocker``: the blocked window 0.2 us after the blocker instead of
+     0.5 us moved the drop by 0.01 to 0.13 dB at the three corners, within
+     the 0.3 dB that it scatters between runs, and no drift after the
+     blocker start was seen at trtol 7. The deck now waits 0.2 us.
+
+   The blocker deck also runs its LO at xtrtol 14 until the blocker starts
+   and at 7 from there, since only the blocked gain scattered at 14. At tt
+   (``signoff sim``, pulse CLK2X) the gain alone then read 22.216 dB
+   against 22.129 dB at 7 in the CI run, the blocked gain 22.099 against
+   22.097, so the drop reads 0.117 dB against 0.032: at 14 the gain reads
+   0.08 dB higher, which makes the drop read larger, against a 1 dB limit.
+
+   The nominal draw of ``idle`` now runs without ripple alone
+   (``benches/pair.py``), because the rows served by the rippled run are
+   held on the samples; ``make refit`` asks for the pair with
+   ``--at paired=1``.
 
 Blocker gain drop between two CI runs
    At ss_cold the gain drop under the -3 dBm blocker read 0.30 dB in the

@@ -221,6 +221,25 @@ def test_idle_shared_tail_and_residue_cancel(tmp_path, capsys):
     assert min(figures["ripple_rejection_db"]) > 100
 
 
+def test_ripple_after_the_shorter_settling_of_the_deck(tmp_path, capsys):
+    # the deck's window starts 0.1 us after the LO and the ripple, with more of the start transient left
+    idle_case(tmp_path, 2e-3, -4e-3, 0.05e-3, 0.2e-3, window=(10.95e-6, 11.45e-6))
+    figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
+    assert figures["ripple_rejection_db"][0] == pytest.approx(46.02, abs=0.05)
+    assert figures["ripple_rejection_db"][1] == pytest.approx(33.98, abs=0.05)
+
+
+def test_quiet_run_alone_gives_offset_and_power_without_ripple(tmp_path, capsys):
+    # the nominal draw: the same offsets and power as from the pair, and no ripple figure
+    idle_case(tmp_path, 2e-3, -4e-3, 0.05e-3, 0.2e-3)
+    paired = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
+    os.remove(tmp_path / "ripple" / "idle.dat")
+    alone = figures_of(capsys, ["idle_quiet", "--dir", str(tmp_path)])
+    assert "ripple_rejection_db" not in alone
+    assert alone["residual_offset_mv"] == paired["residual_offset_mv"]
+    assert alone["power_mw"] == paired["power_mw"]
+
+
 def test_idle_without_the_rippled_run_fails(tmp_path, capsys):
     idle_case(tmp_path, 1e-3, 1e-3, 0.05e-3, 0.05e-3)
     os.remove(tmp_path / "ripple" / "idle.dat")
