@@ -16,10 +16,10 @@ supply that the digital core also uses, and holds a 1 dB blocking point of
 Features:
 
 - 450 MHz LO (300 to 450 MHz), 22 dB conversion gain to each baseband output
-- passive 4-path filtering ahead of the TIAs, with 28.7 dB or more of
+- passive 4-path filtering ahead of the TIAs, with 28.8 dB or more of
   rejection 40 MHz from the LO
 - 0.3 dB or less of gain drop for a -3 dBm blocker 40 MHz away
-- offset calibration at every reset in 5.55 us, to within 3 mV
+- offset calibration at every reset in 5.55 us, to within 3.2 mV
 - 15.7 mW from one 1.62 to 1.98 V supply at tt
 
 .. code-block:: text
@@ -84,15 +84,19 @@ corner in the same run.
 .. include:: characteristics.rst
 
 Two rows are not met. The supply rejection misses the specification's
-40 dB in 12 of its 30 draws (32.7 dB at worst, ss_cold seed 2), because the
-drawn core's two switch rows couple unequally to the gate lines and leave
-differential ripple at the path nodes. The design notes give the attempts.
+40 dB in 10 of its 30 draws (34.3 dB at worst, tt seed 5). On the drawn core
+the supply ripple reaches the differential outputs through the switches,
+whose gate swing follows the supply, and the worst draws keep their tone
+when the extraction is made symmetric by hand, so the mismatch sets it. The
+paired runs that measure it also scatter by several dB with the simulator's
+steps. The design notes give the attempts.
 The noise figure, a stretch row, is an estimate of 17.7 to 18.5 dB from
 ``.noise`` against 12 dB, set by Rin's thermal noise. The blocker's gain
 drop is a small difference of two fitted gains, and it moved by 0.3 dB
 between two CI runs that differed only in the order of the extracted
-capacitors (0.30 dB at ss_cold in the run of commit 729edc8, 0.002 dB
-here), so its figures are good to about 0.3 dB.
+capacitors (0.30 dB at ss_cold in the run of commit 729edc8 and 0.002 dB
+in that of 851d9a3; 0.15 dB in the recorded run, whose blocker deck waits
+less), so its figures are good to about 0.3 dB.
 
 Calibration
 -----------
@@ -128,17 +132,17 @@ Typical curves
 The curves are drawn by ``make plots`` from the model parameters that the
 recorded sign-off run measured at tt, with the transistor points of recorded
 runs drawn on the same axes and labelled with their source. The model holds
-the transistor gain within 0.34 dB at every corner, but it under-predicts
+the transistor gain within 0.4 dB at every corner, but it under-predicts
 the cost of a blocker: at 40 MHz the transistor runs lose more gain than
 the model (0.25 dB against about 0.05 dB at +6 dBm and tt), so the model's
 OOB B1dB at 40 MHz is an upper bound, and the transistor points are the
 figures to design with. The residual-offset histogram draws the DAC's
 mid-code DNL and the comparator offset from their measured spreads and adds
-the offset that the running LO leaves in the first microsecond. In the
-recorded run that shift was taken from the I channel (+3.3 mV). The model
-bench now takes the larger channel (-4.6 mV on Q at tt), which puts the 99.9%
-point at 6.2 mV, above the 2.9 mV worst of the transistor runs, so the
-histogram is a conservative bound.
+the offset that the running LO leaves in the first microsecond, taken from
+the channel that moves more (-3.4 mV on Q at tt in the recorded run). Its
+99.9% point is 5.0 mV at tt (7.2 mV at ss_cold, where the shift is -5.5 mV),
+above the 3.1 mV worst of the transistor runs, so the histogram is a
+conservative bound.
 
 .. image:: model_gain.png
 

@@ -1187,6 +1187,47 @@ Shorter windows, checked on recorded runs
    held on the samples; ``make refit`` asks for the pair with
    ``--at paired=1``.
 
+Minutes of each bench, fourth cut
+   Wall minutes of each run in the CI ``signoff run`` of commit a05a4ff on
+   a clean clone, from the times of its files, the two configurations side
+   by side as before. The whole ``.ci/run`` took 66 minutes, over the 60
+   allowed, and the signoff runs used 472 CPU-minutes (``gyrelle`` 64.5
+   wall and 460 CPU minutes, ``gyrelle_core`` 10.3 and 11.9).
+
+   ==========  ====  ===============  =============
+   bench       runs  minutes per run  total minutes
+   ==========  ====  ===============  =============
+   idle        18    6.9 to 16.2      234
+   receiver    8     10.6 to 13.4     99
+   blocker     3     24.8 to 30.4     84
+   model       3     7.8 to 9.4       27
+   flow        1     5.3              5.3
+   lo_hold     3     1.6 to 1.7       4.9
+   comparator  9     0.4 to 0.6       4.5
+   dac         8     0.4 to 0.5       3.8
+   lo_path     3     0.7              2.1
+   cosim       1     1.3              1.3
+   others      16    under 0.2        1.5
+   ==========  ====  ===============  =============
+
+   The work fell and the minutes did not. The quiet ``idle`` run at tt
+   took 180,407 iterations with the decks of commit 851d9a3 and 134,017
+   with these (a quarter fewer, counted on copies of the decks), and the
+   nominal draws lost three runs, but in CI that run took 497 s (3.7 ms an
+   iteration) where the run of commit 851d9a3 took 416 s (2.3 ms). The
+   seeds' first runs have a third to 40% fewer time points than then and
+   took about as long.
+   Run side by side eight at a time after CI, four copies of that deck
+   with the pulse clock (159,120 iterations with the 0.1 us settling) and
+   four with the smooth clock took 406 to 460 s and 337 to 367 s, both 2.6
+   to 2.7 ms an iteration, so the clock did not change the cost of an
+   iteration and the machine was slower per iteration that day. The small
+   benches show the same:
+   ``lo_hold``, ``lo_path`` and ``dac``, whose circuits and clocks did not
+   change, took 25 to 80% longer than in the run of commit 851d9a3. The
+   row order starts the receiver's five seeds last (44 to 49 minutes into
+   the run), and from 53 minutes on little else ran beside them.
+
 Blocker gain drop between two CI runs
    At ss_cold the gain drop under the -3 dBm blocker read 0.30 dB in the
    CI run of commit 729edc8 and 0.002 dB in that of 851d9a3, and at ff_hot

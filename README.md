@@ -28,8 +28,8 @@ loads.
 
 ## Results
 
-Every figure below comes from the CI `signoff run` of commit 851d9a3 (a clean
-clone, `.ci/run`, 62.7 minutes on eight cores and 458 CPU-minutes, both over
+Every figure below comes from the CI `signoff run` of commit a05a4ff (a clean
+clone, `.ci/run`, 66 minutes on eight cores and 472 CPU-minutes, both over
 their limits of 60 minutes and 240 CPU-minutes), at the three corners of the
 specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and,
 where the row asks, five mismatch seeds. The whole-receiver benches simulate
@@ -40,14 +40,14 @@ and max.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| conversion gain after calibration, I and Q | at least 20 dB | 22.03 dB (22.03 to 22.31) | ff_hot | extracted core | met |
-| 40 MHz rejection, I output | at least 20 dB | 28.7 dB (28.7 to 34.5) | ff_hot | extracted core | met |
-| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.03 dB (-0.10 to 0.03) | tt | extracted core | met |
-| residual offset, LO running | at most 6 mV | 2.93 mV | ss_cold, seed 4 | extracted core | met |
+| conversion gain after calibration, I and Q | at least 20 dB | 21.91 dB (21.91 to 22.28) | ff_hot | extracted core | met |
+| 40 MHz rejection, I output | at least 20 dB | 28.8 dB (28.8 to 34.7) | ff_hot | extracted core | met |
+| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.15 dB (0.03 to 0.15) | ss_cold | extracted core | met |
+| residual offset, LO running | at most 6 mV | 3.13 mV | ss_cold, seed 4 | extracted core | met |
 | calibration time | at most 8 us | 5.55 us | ss_cold | extracted core | met |
-| supply rejection, 10 mV at 2 MHz | at least 40 dB | 32.7 dB (32.7 to 70.8; 18 of 30 met) | ss_cold, seed 2 | extracted core | missed, open |
+| supply rejection, 10 mV at 2 MHz | at least 40 dB | 34.3 dB (34.3 to 58.2; 20 of 30 met) | tt, seed 5 | extracted core | missed, open |
 | power at tt | at most 24 mW | 15.7 mW | tt | extracted core | met |
-| model gain less transistor gain | -1 to 1 dB | 0.33 dB (-0.11 to 0.33) | ff_hot | model and extracted core | met |
+| model gain less transistor gain | -1 to 1 dB | 0.40 dB (0.02 to 0.40) | ff_hot | model and extracted core | met |
 | logic testbench and reset test, failures | 0 | 0 (92 calibrations, 16 reset tests) | | RTL in Icarus | met |
 | routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 77.6 ns, 0.131 ns | slow and fast | OpenROAD on sky130hd | met |
 | TIA phase margin, differential and common-mode feedback | at least 45 deg | 98.1 and 68.0 deg | ss_cold, tt | schematic | met |
@@ -55,7 +55,7 @@ and max.
 | bias loops: references and bandgap | at least 45 deg | 80.1 and 68.0 deg | tt, ss_cold | schematic | met |
 | start-up current ratio | 0.9 to 1.1 | 1.085 (0.983 to 1.085) | ss_cold | extracted core | met |
 | noise figure, an estimate from .noise (stretch) | at most 12 dB | 18.5 dB | ss_cold | extracted core | missed |
-| image rejection under mismatch (stretch) | at least 30 dB | 40.8 dB | tt, seed 3 | extracted core | met |
+| image rejection under mismatch (stretch) | at least 30 dB | 34.3 dB | tt, seed 3 | extracted core | met |
 | switch pair resistance | at most 25 ohm | 15.3 ohm | ss_cold | extracted core | met |
 | slowest gate-line edge (lo_path, core_edges) | at most 80 ps | 71.3 and 71.6 ps | ss_cold | extracted core | met |
 | DAC step | 1.35 to 1.65 mV | 1.489 mV (1.489 to 1.509) | ss_cold | schematic | met |
@@ -73,11 +73,14 @@ line (LVS), the DAC's MSB drawn at bit 4's width (`dac_mid_code_dnl`, which
 also moves the model's DNL parameter) and the calibration's decision left
 uninverted after the swap (`logic_bench`).
 
-The supply rejection is open after four attempts. On the extracted core the
-path nodes carry differential ripple from the two switch rows' unequal
-coupling to the gate lines; the design notes give the attempts and the next
-steps. The CI run's wall time and CPU minutes are over their limits, and
-the design notes say where they went.
+The supply rejection is open after four attempts and a fifth trial. On the
+extracted core the worst draws keep their tone when the extraction is made
+symmetric by hand, so a redraw of the switch rows alone cannot meet the row;
+the design notes give the attempts and the way left. The CI run's wall time
+and CPU minutes are over their limits: an idle run now takes a quarter
+fewer iterations than in the run of commit 851d9a3, but each iteration took
+2.8 to 3.7 ms in this run against 2.0 to 2.3 ms in that one, and the design
+notes give the measurements.
 
 Outside CI, `make recalibration` runs the receiver with a -28 dBm carrier at
 the LO frequency, holds RST_N low for 5 us with the carrier still on and
