@@ -1228,6 +1228,24 @@ Minutes of each bench, fourth cut
    row order starts the receiver's five seeds last (44 to 49 minutes into
    the run), and from 53 minutes on little else ran beside them.
 
+Trials after the fourth cut
+   Copies of the CI run's decks, run by hand on its headers and netlists
+   (iterations are ngspice's own count, the rest as the benches measure).
+
+   - The running LO at reltol 2e-3 instead of 1e-3 (``receiver`` at tt):
+     139,216 iterations against 235,198, but the gains read 21.54 and
+     22.38 dB against 22.21 and 22.23, and the image rejection 26.1 dB
+     against 48.5. Rejected.
+   - The calibration at reltol 1e-4 instead of 1e-5 (``idle`` up to the
+     LO start, at the three nominal draws and at tt seed 1, ss_cold seed 2
+     and ff_hot seed 3): 24,339 to 26,172 iterations against 31,079 to
+     33,221 (a fifth fewer), with the same trim codes, calibration times
+     and initial offsets to five digits on all six draws. In ``cosim`` at
+     xtrtol 14, 1e-4 had left a code off by one (see "Comparator decisions
+     at the default reltol"); these decks calibrate at xtrtol 7. The saving
+     is about 5% of every whole-receiver run, and it is not yet in the
+     decks.
+
 Blocker gain drop between two CI runs
    At ss_cold the gain drop under the -3 dBm blocker read 0.30 dB in the
    CI run of commit 729edc8 and 0.002 dB in that of 851d9a3, and at ff_hot
