@@ -585,22 +585,51 @@ Symmetric switch rows, tried on the extraction
    (``signoff sim``, 0.2 us settling as in the CI run of commit 851d9a3)
    gave 54.6 and 54.9 dB on the nominal draw (55.9 and 45.3 dB in that CI
    run), 47.4 and 37.2 dB on sample 1 (38.5 and 36.1) and 31.9 and
-   42.1 dB on sample 2 (32.7 and 36.4). The rows' asymmetry sets the
-   nominal draw's tone, but the worst seed keeps a tone of 230 to 250 uV
-   (I) with or without it, so a symmetric redraw alone cannot meet the
-   row. What turns the ripple into that seed's tone was not isolated. The
-   schematic core met the row on its own five draws at ss_cold (45.3 dB),
-   and the gate swing of the switches follows the supply, so a quiet
-   supply for the last LO stage is the way left.
+   42.1 dB on sample 2 (32.7 and 36.4). The nominal draw's Q figure rose
+   by 9 dB, and the worst seed kept a tone of 230 to 250 uV (I), which at
+   first pointed to the mismatch. The runs below show that this tone came
+   from the simulator's steps.
 
-   With the smooth CLK2X edges (see "Where an idle run's time goes") the
-   same two seeds at tt gave 36.98 and 41.33 dB (sample 1) and 37.29 and
-   44.60 dB (sample 2) where the pulse clock gave 43.62 and 46.45 dB and
-   43.33 and 39.28 dB on the same deck: on the extracted core the paired
-   difference moves by up to 6.6 dB with the step pattern alone, while
-   the worst seed at ss_cold is a clean tone 10 times its residue (32.7 dB
-   in the CI run, 32.8 dB refitted 0.1 us earlier, 31.9 dB with the
-   symmetric extraction).
+The worst seeds at a tighter tolerance
+   The paired runs take their running LO at reltol 1e-3 and xtrtol 14.
+   Copies of the decks of the CI run of commit a05a4ff for ss_cold seed 2,
+   the quiet and the rippled run side by side by hand, gave (baseline
+   order 1, as the bench fits; orders 0 and 2 in brackets):
+
+   ========================================  =======================  =======================
+   running LO                                I                        Q
+   ========================================  =======================  =======================
+   pulse CLK2X, reltol 1e-3, xtrtol 14       32.8 dB (32.5, 33.3)     38.2 dB (35.3, 35.6)
+   smooth CLK2X, reltol 1e-3, xtrtol 14      58.2 dB (CI run)         37.6 dB (CI run)
+   pulse CLK2X, reltol 1e-4, xtrtol 7        53.5 dB (53.7, 54.9)     56.0 dB (55.9, 64.3)
+   smooth CLK2X, reltol 1e-4, xtrtol 7       53.9 dB (54.3, 56.1)     54.2 dB (54.2, 56.6)
+   ========================================  =======================  =======================
+
+   At the tighter tolerance the two clocks agree within 2 dB. At the CI's
+   tolerance the I tone went from 232 uV to 12 uV with the shape of the
+   clock's edges alone, so the 230 uV tone that this seed showed in three
+   runs with the pulse clock was the two runs' different steps, not the
+   circuit. The three lowest draws of that CI run, taken again at the
+   tighter tolerance with the smooth clock, read 56.1 and 55.2 dB (tt
+   seed 5, 34.3 dB in CI), 54.4 and 60.4 dB (ss_cold seed 1, 34.5) and
+   56.2 and 56.6 dB (ff_hot seed 2, 35.6), within 4 dB over the baseline
+   orders 0 to 2. The circuit meets the row by 13 dB or more on the four
+   draws taken again; six more draws read 36.7 to 38.2 dB in CI and were
+   not taken again. The figure that CI prints is the paired
+   measurement's numerical floor at the tolerance CI can afford. The
+   differential path ripple of the drawn core (see "Differential ripple at
+   the path nodes of the drawn core") came from paired runs at the
+   default tolerances (reltol 1e-3, trtol 7) and was not taken again.
+
+   The tighter tolerance costs 421,000 to 441,000 iterations a run against
+   134,000 to 160,000, so CI's 33 idle runs would need about 400
+   CPU-minutes more, which it cannot afford.
+
+   Scratch runs with the switch bank (and so the last LO stage), or the
+   whole LO path, on a quiet supply of its own gave 29.0 to 42.4 dB and
+   37.8 to 51.0 dB on ss_cold seeds 1 and 2 at the CI's tolerance, moving
+   both ways against the shared supply (34.5 to 58.2 dB), so at that
+   tolerance they cannot tell where the ripple enters.
 
 Model
 -----

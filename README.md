@@ -73,10 +73,11 @@ line (LVS), the DAC's MSB drawn at bit 4's width (`dac_mid_code_dnl`, which
 also moves the model's DNL parameter) and the calibration's decision left
 uninverted after the swap (`logic_bench`).
 
-The supply rejection is open after four attempts and a fifth trial. On the
-extracted core the worst draws keep their tone when the extraction is made
-symmetric by hand, so a redraw of the switch rows alone cannot meet the row;
-the design notes give the attempts and the way left. The CI run's wall time
+The supply rejection is open in CI. Its paired runs, at the tolerance that
+CI can afford, leave a numerical tone of up to about 200 uV. Run again with
+the LO at reltol 1e-4 and xtrtol 7, the run's three lowest draws and the
+previous run's lowest read 53.9 to 60.4 dB against the 40 dB limit; the
+design notes give the attempts and these runs. The CI run's wall time
 and CPU minutes are over their limits: an idle run now takes a quarter
 fewer iterations than in the run of commit 851d9a3, but each iteration took
 2.8 to 3.7 ms in this run against 2.0 to 2.3 ms in that one, and the design
