@@ -139,7 +139,7 @@ OOB B1dB at 40 MHz is an upper bound, and the transistor points are the
 figures to design with. The residual-offset histogram draws the DAC's
 mid-code DNL and the comparator offset from their measured spreads and adds
 the offset that the running LO leaves in the first microsecond, taken from
-the channel that moves more (-3.4 mV on Q at tt in the recorded run). Its
+the channel that moves more (-3.4 mV on I at tt in the recorded run). Its
 99.9% point is 5.0 mV at tt (7.2 mV at ss_cold, where the shift is -5.5 mV),
 above the 3.1 mV worst of the transistor runs, so the histogram is a
 conservative bound.
