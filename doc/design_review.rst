@@ -144,7 +144,8 @@ key in ``signoff/pending`` where the part is not built yet.
        matches about five times better by the kit's mismatch model (2p85
        segments, Rin of nine).
      - ``supply_rejection`` with the paired measurement (30 draws, open in
-       ``signoff/pending``), and ``make path-ripple``
+       ``signoff/pending``), ``make path-ripple``, and the worst draws run
+       again at a tighter tolerance (design notes)
    * - R10
      - The DAC step followed VDD (1.32 mV at ss_cold, 1.67 mV at ff_hot).
      - moderate
@@ -157,8 +158,9 @@ key in ``signoff/pending`` where the part is not built yet.
        minutes.
      - serious
      - A receiver run was profiled, xtrtol 14 cuts a microsecond of running
-       LO by a third, settling is 0.2 us, and the idle pair runs one ripple
-       cycle.
+       LO by a third, CLK2X has smooth edges (a fifth fewer iterations),
+       the idle window starts 0.1 us after the LO and runs one ripple cycle,
+       and the nominal idle draw runs its quiet run alone.
      - the CPU minutes that ``.ci/run`` prints, the profile in the design
        notes
    * - R12
