@@ -87,9 +87,9 @@ Two rows are not met. The supply rejection misses the specification's
 40 dB in 10 of its 30 draws (34.3 dB at worst, tt seed 5). It is measured
 as the difference of a quiet and a rippled run of one draw, and at the
 tolerance that CI can afford the two runs' different steps leave a tone of
-up to about 200 uV at the outputs. The three lowest draws, and the lowest
-of the previous CI run, run again with the LO at reltol 1e-4 and xtrtol 7,
-read 53.9 to 60.4 dB. The design notes give the attempts and these runs.
+up to about 200 uV at the outputs. Every draw under 40 dB, run again with
+the LO at reltol 1e-4 and xtrtol 7, reads 49.7 to 60.4 dB. The design notes
+give the attempts and these runs.
 The noise figure, a stretch row, is an estimate of 17.7 to 18.5 dB from
 ``.noise`` against 12 dB, set by Rin's thermal noise. The blocker's gain
 drop is a small difference of two fitted gains, and it moved by 0.3 dB

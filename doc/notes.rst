@@ -613,10 +613,14 @@ The worst seeds at a tighter tolerance
    tighter tolerance with the smooth clock, read 56.1 and 55.2 dB (tt
    seed 5, 34.3 dB in CI), 54.4 and 60.4 dB (ss_cold seed 1, 34.5) and
    56.2 and 56.6 dB (ff_hot seed 2, 35.6), within 4 dB over the baseline
-   orders 0 to 2. The circuit meets the row by 13 dB or more on the four
-   draws taken again; six more draws read 36.7 to 38.2 dB in CI and were
-   not taken again. The figure that CI prints is the paired
-   measurement's numerical floor at the tolerance CI can afford. The
+   orders 0 to 2. The six other draws under 40 dB in that run (36.7 to
+   38.2 dB in CI) then read 51.5 and 55.8 dB (tt seed 1), 54.4 and 51.2
+   (tt seed 2), 49.7 and 57.6 (ss_cold seed 4), 55.1 and 58.0 (ff_hot
+   seed 1), 55.7 and 57.4 (ff_hot seed 3) and 55.4 and 57.0 (ff_hot seed
+   4). Every draw that missed the row in CI meets it at the tighter
+   tolerance, by 9.7 dB or more; the 20 values that met it in CI were not
+   taken again. The figure that CI prints is the paired measurement's
+   numerical floor at the tolerance CI can afford. The
    differential path ripple of the drawn core (see "Differential ripple at
    the path nodes of the drawn core") came from paired runs at the
    default tolerances (reltol 1e-3, trtol 7) and was not taken again.

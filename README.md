@@ -75,9 +75,9 @@ uninverted after the swap (`logic_bench`).
 
 The supply rejection is open in CI. Its paired runs, at the tolerance that
 CI can afford, leave a numerical tone of up to about 200 uV. Run again with
-the LO at reltol 1e-4 and xtrtol 7, the run's three lowest draws and the
-previous run's lowest read 53.9 to 60.4 dB against the 40 dB limit; the
-design notes give the attempts and these runs. The CI run's wall time
+the LO at reltol 1e-4 and xtrtol 7, all ten draws that read under 40 dB
+read 49.7 to 60.4 dB against the 40 dB limit; the design notes give the
+attempts and these runs. The CI run's wall time
 and CPU minutes are over their limits: an idle run now takes a quarter
 fewer iterations than in the run of commit 851d9a3, but each iteration took
 2.8 to 3.7 ms in this run against 2.0 to 2.3 ms in that one, and the design
