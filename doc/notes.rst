@@ -1261,6 +1261,23 @@ Minutes of each bench, fourth cut
    row order starts the receiver's five seeds last (44 to 49 minutes into
    the run), and from 53 minutes on little else ran beside them.
 
+Refits of the fourth cut's windows
+   The new windows were refitted on the recorded tables of the CI run of
+   commit a05a4ff (``measure.py`` functions on edited window parameters;
+   its runs end with their windows, so no later window was possible).
+   ``blocker``: the drop moved from 0.031, 0.154 and 0.051 dB (tt,
+   ss_cold, ff_hot) to between -0.092 and 0.192 dB over baseline orders 2
+   to 4 and a blocked window 0.1 us earlier, against its 1 dB limit.
+   ``idle``: a window 0.05 us earlier moved the residual offsets by 0.16 mV
+   at most (3.13 to 3.20 mV at worst, against 6 mV); the supply rejection
+   moved by up to 27 dB with the baseline order (ss_cold seed 2, I, 58.2 dB
+   at order 1 and 31.1 at order 2), which is the numerical floor of the
+   paired runs described under Supply rejection, not a property of the
+   window. In the tt quiet run the I output's mean moves from -0.98 mV
+   before the LO to -1.24 mV in its first 0.1 us and back to -0.93 mV by
+   the window's end, so the shorter settling reads the residual offset
+   about 0.1 mV high.
+
 Trials after the fourth cut
    Copies of the CI run's decks, run by hand on its headers and netlists
    (iterations are ngspice's own count, the rest as the benches measure).
