@@ -9,7 +9,11 @@ finding below changed the plan. No limit was eased. A second reading of the
 plan, also without simulation, added the cases S1 to S3. The first whole
 receiver was then reviewed as it landed, by reading its netlists and benches
 and refitting its waveforms (R9 to R15), and the second version of the plan
-was read against the measured results (R16 to R20).
+was read against the measured results (R16 to R20). The receiver as it stood
+after the model and the logic's flow was reviewed the same way, with the LO
+path also run at the band-2 clock, and the third version of the plan
+(decoupling, bandwidth trim, noise in the model and a second LO band) was read
+against it (R21 to R30).
 
 The last column names the bench and corner that covers each finding, or its
 key in ``signoff/pending`` where the part is not built yet.
@@ -230,3 +234,100 @@ key in ``signoff/pending`` where the part is not built yet.
      - The design notes give the schedule by clock edge (56), and the
        margin to the first CLK2X edge is printed and held.
      - ``calibration_margin`` (``idle``) at every corner
+   * - R21
+     - Every whole-receiver run started from an operating point with the
+       logic's outputs low, so short_bb was low and the path nodes sat at
+       0.07 V. The first event raised short_bb, a 0.33 V step reached the TIA
+       inputs through Cc, and the output common mode was still 4.6 mV from
+       its settled value at the first strobe at ss_cold.
+     - moderate
+     - The co-simulation wrapper sends the three lines that reset high
+       (short_bb and both DAC MSBs) inverted and the logic's subcircuit
+       inverts them back, so the operating point has the logic's reset
+       levels. Each whole-receiver bench prints the common mode at release.
+     - ``strobe_common_mode_error_mv`` (``idle``) and
+       ``release_common_mode_error_mv`` (``receiver``, ``blocker``,
+       ``idle``) at every corner
+   * - R22
+     - The supply-rejection figure in CI was the paired runs' numerical
+       floor. Ten of 30 values read 33 to 38 dB, and each read 49.7 dB or
+       more at reltol 1e-4 and xtrtol 7. A pair with no ripple in either run
+       reads zero on any grid, so it cannot accept a method.
+     - serious
+     - The idle bench calibrates once, writes every node at the LO start,
+       and runs the quiet and the rippled LO phase from that state in one
+       process on one fixed grid, failing if their time points differ. The
+       grid is accepted by halving and quartering the step on the three
+       worst draws and by 5, 10 and 20 mV of ripple.
+     - ``supply_rejection`` (``idle``) on 30 values, ``make
+       grid-evidence`` with its runs in the design notes, pytest cases of
+       the pair
+   * - R23
+     - The receiver had no decoupling. The LO edges drew 4.9 to 33.6 mA from
+       the pin (quiet idle run at tt) and moved the shared supply by 19 mV
+       peak to peak through the 0.5 ohm package.
+     - moderate
+     - About 1 nF of thin-oxide MOS decoupling beside the last LO stage (in
+       the drawn core) and the pre-drivers.
+     - ``pin_current_peak`` (``idle``) at every corner, the core's DRC and
+       LVS, ``core_edges``
+   * - R24
+     - CI's budget did not close: 66 minutes and 472 CPU-minutes in the run
+       of commit a05a4ff, and a two-core machine finishes only 240
+       CPU-minutes in CI's 120.
+     - serious
+     - Every whole-receiver run is priced in Newton iterations a
+       microsecond of running LO, the pair calibrates once, the calibration
+       runs at reltol 1e-4 with a 10 ns maximum step, and the band-2 and
+       trim runs that the plan lists outside CI stay outside it.
+     - the CPU minutes that ``.ci/run`` prints, the minutes of each bench
+       in the design notes
+   * - R25
+     - The model carries no noise, although the specification asks for a
+       model of errors and noise.
+     - moderate
+     - Source, switch, Rin, Rf, amplifier and DAC noise with the folding of
+       the 25% windows, beside the transistor estimate at every corner.
+     - the noise work that follows the bandwidth trim, ``model_noise`` in
+       ``signoff/pending``
+   * - R26
+     - A lower Rin cannot bring the noise figure to the 12 dB stretch row in
+       this baseband: even a fourfold fall of all excess noise leaves 12.3 dB
+       at tt and 12.7 dB at ss_cold, and 500 ohm costs gain at ff_hot.
+     - serious
+     - The model records the trade and its bound, and only a current-mode
+       baseband input, a later change of architecture, can reach 12 dB.
+     - the model's noise figure against Rin, with the noise work
+   * - R27
+     - A linear trim bank that reaches 0.7 times the pole at code 15 has an
+       11.5% first step, and tia_ac's pole is the upper edge of a band-pass,
+       so the corrections needed are 0.83 at ss_cold and 1.23 at ff_hot.
+     - moderate
+     - A fixed part of about 14 units and four binary units, steps of 3 to
+       7%, switches sized for the unit they carry.
+     - the bandwidth trim, ``bandwidth_trim`` in ``signoff/pending``
+   * - R28
+     - The LO path cannot serve band 2. At a 1856 MHz CLK2X lo_path gives a
+       75% duty and 45 degrees of I/Q error at tt and ss_cold, and 24 mW of
+       LO power at tt.
+     - serious
+     - A faster divider and pre-drivers for band 2, band 1's power held
+       within 1 mW, and the band-2 rows priced before they enter CI.
+     - the second LO band, ``second_lo_band`` in ``signoff/pending``
+   * - R29
+     - The datasheet's OOB B1dB comes from the model, which was never held
+       against transistors near its own B1dB.
+     - moderate
+     - Transistor blocker runs at the model's B1dB and 3 dB either side at
+       every corner, outside CI and recorded, and the model mended where
+       they differ by more than 1 dB.
+     - the bracket runs that come with the noise work
+   * - R30
+     - The idle bench failed whenever the project's path held a capital
+       letter, since ngspice lowercases d_cosim's sim_args and Icarus could
+       not open the compiled logic.
+     - moderate
+     - The command bench copies the compiled logic into its run folder
+       under a lowercase name and gives d_cosim that bare name.
+     - pytest of the deck for a project path with capitals, one idle run
+       from a clone under such a path (design notes)
