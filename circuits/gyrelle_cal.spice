@@ -9,8 +9,16 @@ ainput [%vd(clkcal vss) %vd(rst_n vss) %vd(comp_i vss) %vd(comp_q vss)] [clk_d r
 * logic
 * the bench supplies the model gyrelle_cal_logic, which points at the compiled wrapper
 alogic [clk_d rst_n_d comp_i_d comp_q_d]
-+ [dac_i5_d dac_i4_d dac_i3_d dac_i2_d dac_i1_d dac_i0_d dac_q5_d dac_q4_d dac_q3_d dac_q2_d dac_q1_d dac_q0_d
-+ swap_d strobe_d short_bb_d lo_en_d cal_done_d] null gyrelle_cal_logic
++ [dac_i5_b dac_i4_d dac_i3_d dac_i2_d dac_i1_d dac_i0_d dac_q5_b dac_q4_d dac_q3_d dac_q2_d dac_q1_d dac_q0_d
++ swap_d strobe_d short_bb_b lo_en_d cal_done_d] null gyrelle_cal_logic
+
+* reset-high lines back to their sense
+* d_cosim drives every line low until Icarus first runs, after the operating point.
+* The wrapper sends these three inverted, so the operating point gets their reset levels.
+arestore_i5 dac_i5_b dac_i5_d gyrelle_cal_restore
+arestore_q5 dac_q5_b dac_q5_d gyrelle_cal_restore
+arestore_short short_bb_b short_bb_d gyrelle_cal_restore
+.model gyrelle_cal_restore d_inverter(rise_delay=1p fall_delay=1p input_load=1f)
 
 * output bridges
 aoutput [dac_i5_d dac_i4_d dac_i3_d dac_i2_d dac_i1_d dac_i0_d dac_q5_d dac_q4_d dac_q3_d dac_q2_d dac_q1_d dac_q0_d

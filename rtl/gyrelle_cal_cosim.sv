@@ -1,4 +1,9 @@
 // gyrelle_cal packed into one input and one output vector for ngspice's d_cosim
+//
+// d_cosim holds every output at zero until Icarus first runs, which is on the first accepted
+// time step, so the operating point sees those zeros and not the reset levels. The three lines
+// that reset high (short_bb and both DAC MSBs) therefore leave here inverted, and
+// gyrelle_cal.spice inverts them back, so that zero on every line of out_vec is the reset state.
 `timescale 1ns / 1ps
 
 module gyrelle_cal_cosim (
@@ -23,6 +28,8 @@ module gyrelle_cal_cosim (
       .cal_done(cal_done)
   );
 
-  assign out_vec = {dac_i, dac_q, swap, strobe, short_bb, lo_en, cal_done};
+  // reset-high lines inverted, see above
+  assign out_vec = {~dac_i[5], dac_i[4:0], ~dac_q[5], dac_q[4:0], swap, strobe, ~short_bb, lo_en,
+                    cal_done};
 
 endmodule
