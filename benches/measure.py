@@ -5,6 +5,7 @@ import argparse
 import inspect
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -325,6 +326,59 @@ def refit(function, tables, params, delay=0.2e-6):
     return rows
 
 
+# run cost
+
+ITERATIONS = re.compile(r"^Total iterations = (\d+)$")
+
+
+def read_iterations(path):
+    """Newton iteration counts that ngspice's 'rusage totiter' wrote, in the order of the marks."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}")
+    counts = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        match = ITERATIONS.match(line.strip())
+        if not match:
+            raise MeasurementError(f"{path}:{number}: expected 'Total iterations = N', got {line!r}")
+        counts.append(int(match.group(1)))
+    return counts
+
+
+def run_cost(counts, params, phases):
+    """Iterations before the LO and of the running LO, the running LO's iterations a
+    microsecond, and the rate of each later phase.
+
+    phases lists (label, parameter) for each count but the last: the first is the LO start,
+    and the last count is taken at end_time. With no phases the one count is the whole run's.
+    """
+    if not phases:
+        if len(counts) != 1 or counts[0] <= 0:
+            raise MeasurementError(f"expected one iteration count for the whole run, got {counts}")
+        return [("iterations", counts[0])]
+    times = [params[name] for _, name in phases] + [params["end_time"]]
+    if len(counts) != len(times):
+        raise MeasurementError(f"{len(counts)} iteration counts for {len(times)} marks")
+    if counts[0] <= 0 or any(later <= earlier for earlier, later in zip(counts, counts[1:])):
+        raise MeasurementError(f"iteration counts {counts} do not grow")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError(f"mark times {times} do not grow")
+
+    def rate(first, last):
+        return (counts[last] - counts[first]) / ((times[last] - times[first]) * 1e6)
+
+    figures = [("iterations_before_lo", counts[0]),
+               ("lo_iterations", counts[-1] - counts[0]),
+               ("lo_iterations_per_us", rate(0, -1))]
+    for index, (label, _) in enumerate(phases[1:], 1):
+        figures.append((f"{label}_iterations_per_us", rate(index, index + 1)))
+    return figures
+
+
 # each bench's figures, the tables it reads and its parameter file, in the run's folder
 BENCHES = {"receiver": (receiver, ["receiver"], "receiver"),
            "blocker": (blocker, ["blocker"], "blocker"),
@@ -332,6 +386,19 @@ BENCHES = {"receiver": (receiver, ["receiver"], "receiver"),
            "idle": (idle, ["quiet/idle", "ripple/idle"], "quiet/idle"),
            "idle_quiet": (idle, ["quiet/idle"], "quiet/idle"),
            "path_ripple": (path_ripple, ["path_ripple_quiet", "path_ripple_ripple"], "path_ripple")}
+
+# each bench's iteration counts (run.iterations beside run.params) and the marks they were taken at
+COSTS = {"receiver": [("receiver", [("lo", "lo_start_time")])],
+         "blocker": [("blocker", [("lo", "lo_start_time"), ("blocked", "blocker_start_time")])],
+         "model_gain": [("model_gain", [])]}
+
+
+def costs(bench, folder):
+    figures = []
+    for run, phases in COSTS.get(bench, []):
+        counts = read_iterations(os.path.join(folder, f"{run}.iterations"))
+        figures += run_cost(counts, read_params(os.path.join(folder, f"{run}.params")), phases)
+    return figures
 
 
 def main(argv=None):
@@ -349,7 +416,7 @@ def main(argv=None):
             for name, label, value, change in refit(function, tables, params):
                 print(f"{name:24s} {label:14s} {value:12.6g} {change:+12.4g}")
             return 0
-        figures = function(tables, params)
+        figures = function(tables, params) + costs(arguments.bench, arguments.dir)
     except (MeasurementError, KeyError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

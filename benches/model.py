@@ -146,6 +146,7 @@ def transistor_gain(folder, header, cells):
         params = measure.read_params(os.path.join(folder, f"{parameter_file}.params"))
         tables = {name: measure.read_table(os.path.join(folder, f"{name}.dat")) for name in files}
         listed = function(tables, params)
+        cost = measure.costs("model_gain", folder)
     except (measure.MeasurementError, KeyError) as error:
         raise BenchError(f"model_gain: {error}")
     # The model adds one LO offset shift to every draw, so it takes the channel
@@ -158,7 +159,7 @@ def transistor_gain(folder, header, cells):
     for name in ("transistor_gain_i_db", "lo_offset_shift_mv"):
         if name not in printed or not math.isfinite(printed[name]):
             raise BenchError(f"model_gain printed no {name}")
-    return printed
+    return printed, cost
 
 
 def run_label():
@@ -190,7 +191,7 @@ def main():
         values["amplifier_gain_db"], values["amplifier_pole_hz"] = receiver.fit_amplifier(values)
         sources["amplifier_gain_db"] = sources["amplifier_pole_hz"] = "fitted to tia_gain_db and tia_pole_mhz"
         try:
-            printed = transistor_gain(os.path.join(folder, "model_gain"), header, cells)
+            printed, cost = transistor_gain(os.path.join(folder, "model_gain"), header, cells)
             values["lo_offset_shift_mv"] = printed["lo_offset_shift_mv"]
             sources["lo_offset_shift_mv"] = "benches/model_gain.sp"
         except BenchError as error:
@@ -224,6 +225,7 @@ def main():
         figures_out += [("transistor_gain_db", printed["transistor_gain_i_db"]),
                         ("gain_error_db", gain - printed["transistor_gain_i_db"]),
                         ("lo_offset_shift_mv", printed["lo_offset_shift_mv"])]
+        figures_out += cost
     for name in ("switch_pair_ohm", "edge_ps", "path_pf", "coupling_pf", "rf_shunt_pf", "rin_ohm", "cc_pf", "rf_ohm", "cf_pf",
                  "loop_gain_db", "tia_gain_db", "tia_pole_mhz", "dac_step_mv", "dac_dnl_mid_mean_lsb",
                  "dac_dnl_mid_sigma_lsb", "start_offset_sigma_mv", "comparator_offset_mean_mv",

@@ -90,6 +90,9 @@ echo "offset_in_band $&offset_in_band" >> model_gain.params
 echo "t_lo $&t_lo" >> model_gain.params
 echo "window_start $&window_start" >> model_gain.params
 echo "window_stop $&window_stop" >> model_gain.params
+* Its Newton iterations price the run. A stop at the LO start would split them,
+* but it moved the LO offset shift by several millivolts.
+rusage totiter > model_gain.iterations
 rusage all
 .endc
 

@@ -119,6 +119,32 @@ echo "trim_code_first = $&first_code_q"
 echo "trim_code_recalibrated = $&second_code_i"
 echo "trim_code_recalibrated = $&second_code_q"
 
+* TIA output common mode at each release, against its value 10 ns before that CAL_DONE
+let common_i = (v(outip) + v(outin)) / 2
+let common_q = (v(outqp) + v(outqn)) / 2
+let settled1 = done1 - 10n
+let settled2 = done2 - 10n
+meas tran release1_common_i find common_i at=$&t_release
+meas tran release1_common_q find common_q at=$&t_release
+meas tran settled1_common_i find common_i at=$&settled1
+meas tran settled1_common_q find common_q at=$&settled1
+meas tran release2_common_i find common_i at=$&t_release2
+meas tran release2_common_q find common_q at=$&t_release2
+meas tran settled2_common_i find common_i at=$&settled2
+meas tran settled2_common_q find common_q at=$&settled2
+let release1_error_i_mv = abs(release1_common_i - settled1_common_i) * 1e3
+let release1_error_q_mv = abs(release1_common_q - settled1_common_q) * 1e3
+let release2_error_i_mv = abs(release2_common_i - settled2_common_i) * 1e3
+let release2_error_q_mv = abs(release2_common_q - settled2_common_q) * 1e3
+echo "release_common_mode_v = $&release1_common_i"
+echo "release_common_mode_v = $&release1_common_q"
+echo "release_common_mode_error_mv = $&release1_error_i_mv"
+echo "release_common_mode_error_mv = $&release1_error_q_mv"
+echo "rerelease_common_mode_v = $&release2_common_i"
+echo "rerelease_common_mode_v = $&release2_common_q"
+echo "rerelease_common_mode_error_mv = $&release2_error_i_mv"
+echo "rerelease_common_mode_error_mv = $&release2_error_q_mv"
+
 * residual offsets, LO running and port terminated
 meas tran first_i avg offset_i from=$&first_start to=$&first_stop
 meas tran first_q avg offset_q from=$&first_start to=$&first_stop

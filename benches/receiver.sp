@@ -15,6 +15,7 @@ Gyrelle receiver at 450 MHz LO, tones at 2 and 40 MHz offset
 .param offset_in_band=2e6 offset_out_of_band=40e6
 .param incident_in_band=5m incident_out_of_band=20m
 
+.csparam t_release={t_release}
 .csparam t_lo={t_lo}
 .csparam f_lo={f_lo}
 .csparam offset_in_band={offset_in_band}
@@ -40,18 +41,38 @@ save v(vdd) v(src_p) v(src_n) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
 * costs a third less. With the logic's XSPICE devices present, ngspice sets
 * trtol from xtrtol whenever an analysis starts or resumes. The stop is
 * deleted before resuming, since its condition stays true.
+* Newton iterations at the LO start and at the end price the run.
 stop when time > $&t_lo
 run
+rusage totiter > receiver.iterations
+let lo_start_time = time[length(time) - 1]
 option reltol=1e-3
 set xtrtol=14
 delete all
 resume
+rusage totiter >> receiver.iterations
+let end_time = time[length(time) - 1]
 
 * the LO must start only after calibration
 let half = v(vdd)[0] / 2
 meas tran cal_done_at when v(cal_done)=$&half rise=1 > /dev/null
 let calibrated_margin_us = (t_lo - cal_done_at) * 1e6
 echo "calibrated_margin_us = $&calibrated_margin_us"
+
+* TIA output common mode at release, against its value 10 ns before CAL_DONE
+let settled_at = cal_done_at - 10n
+let common_i = (v(outip) + v(outin)) / 2
+let common_q = (v(outqp) + v(outqn)) / 2
+meas tran release_common_i find common_i at=$&t_release > /dev/null
+meas tran release_common_q find common_q at=$&t_release > /dev/null
+meas tran settled_common_i find common_i at=$&settled_at > /dev/null
+meas tran settled_common_q find common_q at=$&settled_at > /dev/null
+let release_error_i_mv = abs(release_common_i - settled_common_i) * 1e3
+let release_error_q_mv = abs(release_common_q - settled_common_q) * 1e3
+echo "release_common_mode_v = $&release_common_i"
+echo "release_common_mode_v = $&release_common_q"
+echo "release_common_mode_error_mv = $&release_error_i_mv"
+echo "release_common_mode_error_mv = $&release_error_q_mv"
 
 set wr_singlescale
 set wr_vecnames
@@ -61,6 +82,8 @@ echo "offset_in_band $&offset_in_band" >> receiver.params
 echo "offset_out_of_band $&offset_out_of_band" >> receiver.params
 echo "window_start $&window_start" >> receiver.params
 echo "window_stop $&window_stop" >> receiver.params
+echo "lo_start_time $&lo_start_time" >> receiver.params
+echo "end_time $&end_time" >> receiver.params
 .endc
 
 .end

@@ -31,6 +31,10 @@ def write_bench(directory, name, params, columns):
     np.savetxt(directory / f"{name}.dat", matrix, header=" ".join(names), comments=" ")
 
 
+def write_iterations(path, counts):
+    path.write_text("".join(f"Total iterations = {count}\n" for count in counts))
+
+
 def figures_of(capsys, argv):
     assert measure.main(argv) == 0
     figures = {}
@@ -92,8 +96,9 @@ def receiver_case(tmp_path, gain_i, gain_q, lead_deg, far_gain, incident=0.01):
         "v(outqp)": 0.61 + out_q / 2, "v(outqn)": 0.61 - out_q / 2,
     }
     params = {"f_lo": F_LO, "offset_in_band": IN_BAND, "offset_out_of_band": FAR,
-              "window_start": 6.5e-6, "window_stop": 7.5e-6}
+              "window_start": 6.5e-6, "window_stop": 7.5e-6, "lo_start_time": 6.3e-6, "end_time": 7.5e-6}
     write_bench(tmp_path, "receiver", params, columns)
+    write_iterations(tmp_path / "receiver.iterations", [30000, 250000])
 
 
 def test_receiver_gain_rejection_and_quadrature(tmp_path, capsys):
@@ -147,8 +152,10 @@ def test_blocker_gain_drop_keeps_its_sign(tmp_path, capsys, before, after):
     columns = {"time": time, "v(src_p)": source, "v(src_n)": -source,
                "v(outip)": 0.6 + output / 2, "v(outin)": 0.6 - output / 2}
     params = {"f_lo": F_LO, "offset_in_band": IN_BAND, "offset_blocker": FAR, "alone_start": 6.0e-6, "alone_stop": 7.0e-6,
-              "blocked_start": 7.75e-6, "blocked_stop": 8.75e-6}
+              "blocked_start": 7.75e-6, "blocked_stop": 8.75e-6,
+              "lo_start_time": 5.9e-6, "blocker_start_time": 7.5e-6, "end_time": 8.75e-6}
     write_bench(tmp_path, "blocker", params, columns)
+    write_iterations(tmp_path / "blocker.iterations", [30000, 200000, 450000])
     figures = figures_of(capsys, ["blocker", "--dir", str(tmp_path)])
     assert figures["gain_drop_db"][0] == pytest.approx(20 * math.log10(before / after), abs=0.01)
 
@@ -278,6 +285,58 @@ def test_receiver_holds_with_the_baseline_order_and_a_later_window(tmp_path):
     assert changes["rejection_40mhz_db"] < 1.0
     assert changes["image_rejection_db"] < 1.1
     assert changes["iq_phase_error_deg"] < 0.05
+# run cost
+
+def test_receiver_prices_its_running_lo(tmp_path, capsys):
+    # 220,000 iterations over the 1.2 us from the LO start to the end
+    receiver_case(tmp_path, gain_i=10.0, gain_q=10.0, lead_deg=90.0, far_gain=0.5)
+    figures = figures_of(capsys, ["receiver", "--dir", str(tmp_path)])
+    assert figures["iterations_before_lo"] == [30000]
+    assert figures["lo_iterations"] == [220000]
+    assert figures["lo_iterations_per_us"][0] == pytest.approx(183333, abs=1)
+
+
+def test_blocker_prices_each_phase(tmp_path, capsys):
+    # 420,000 iterations over the 2.85 us of running LO, 250,000 of them over the 1.25 us blocked
+    test_blocker_gain_drop_keeps_its_sign(tmp_path, capsys, 15.0, 14.0)
+    figures = figures_of(capsys, ["blocker", "--dir", str(tmp_path)])
+    assert figures["lo_iterations"] == [420000]
+    assert figures["lo_iterations_per_us"][0] == pytest.approx(147368, abs=1)
+    assert figures["blocked_iterations_per_us"][0] == pytest.approx(200000, abs=1)
+
+
+def test_model_gain_prices_its_whole_run(tmp_path, capsys):
+    model_gain_case(tmp_path, 10.0, 10.0, 0.0, 0.0)
+    figures = figures_of(capsys, ["model_gain", "--dir", str(tmp_path)])
+    assert figures["iterations"] == [120000]
+    write_iterations(tmp_path / "model_gain.iterations", [20000, 120000])
+    assert measure.main(["model_gain", "--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("counts", [[250000, 30000], [30000], [30000, 250000, 260000], [0, 250000]])
+def test_cost_refuses_counts_that_do_not_fit_the_marks(counts):
+    with pytest.raises(measure.MeasurementError):
+        measure.run_cost(counts, {"lo_start_time": 6.3e-6, "end_time": 7.5e-6}, [("lo", "lo_start_time")])
+
+
+def test_cost_refuses_marks_out_of_order():
+    with pytest.raises(measure.MeasurementError):
+        measure.run_cost([30000, 250000], {"lo_start_time": 7.5e-6, "end_time": 6.3e-6}, [("lo", "lo_start_time")])
+
+
+def test_garbled_or_missing_iterations_fail(tmp_path, capsys):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_iterations(os.path.join(CASES, "garbled.iterations"))
+    receiver_case(tmp_path, gain_i=10.0, gain_q=10.0, lead_deg=90.0, far_gain=0.5)
+    os.remove(tmp_path / "receiver.iterations")
+    assert measure.main(["receiver", "--dir", str(tmp_path)]) == 1
+    assert "receiver.iterations" in capsys.readouterr().err
+    lines = (tmp_path / "receiver.params").read_text().splitlines()
+    (tmp_path / "receiver.params").write_text("\n".join(line for line in lines if not line.startswith("end_time")))
+    write_iterations(tmp_path / "receiver.iterations", [30000, 250000])
+    assert measure.main(["receiver", "--dir", str(tmp_path)]) == 1
+
+
 # broken inputs
 
 def test_garbled_and_missing_inputs_fail(tmp_path, capsys):
@@ -386,6 +445,7 @@ def model_gain_case(tmp_path, gain_i, gain_q, shift_i, shift_q, incident=0.005):
     params = {"f_lo": F_LO, "offset_in_band": IN_BAND, "t_lo": 6.3e-6,
               "window_start": 6.5e-6, "window_stop": 7.5e-6}
     write_bench(tmp_path, "model_gain", params, columns)
+    write_iterations(tmp_path / "model_gain.iterations", [120000])
 
 
 @pytest.mark.parametrize("gain_i, gain_q", [(12.0, 6.0), (6.0, 12.0)])
