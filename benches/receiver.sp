@@ -6,9 +6,10 @@ Gyrelle receiver at 450 MHz LO, tones at 2 and 40 MHz offset
 .include $ROOT/benches/gyrelle_clk2x.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
-* Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
+* Until the LO starts, reltol 1e-4: the comparators decide on a millivolt or
 * less, and at the default 1e-3 a trim code moved by one with the time step.
-.option reltol=1e-5
+* 1e-5 gave the same codes, times and offsets with a fifth more iterations.
+.option reltol=1e-4
 
 .param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.2u t_window=1u t_extra=0
 .param ripple=0 f_ripple=2e6
@@ -31,7 +32,9 @@ vfar_n far_n 0 sin(0 {-incident_out_of_band} {f_lo+offset_out_of_band} {t_lo})
 rport_p src_p rfp 50
 rport_n src_n rfn 50
 
-.tran 100p {t_lo+t_settle+t_window+t_extra} 0 2n
+* The maximum step binds only while the LO is held, where 2 ns cost a fifth
+* more iterations and moved no trim code, time or offset.
+.tran 100p {t_lo+t_settle+t_window+t_extra} 0 10n
 
 .control
 set num_threads=1
