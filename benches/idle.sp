@@ -6,9 +6,10 @@ Gyrelle receiver idle, port terminated: calibration, then the LO running with 10
 .include $ROOT/benches/gyrelle_clk2x.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
-* Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
+* Until the LO starts, reltol 1e-4: the comparators decide on a millivolt or
 * less, and at the default 1e-3 a trim code moved by one with the time step.
-.option reltol=1e-5
+* 1e-5 gave the same codes, times and offsets with a fifth more iterations.
+.option reltol=1e-4
 
 .param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.1u t_window=0.5u t_extra=0
 .param ripple=10m f_ripple=2e6
@@ -23,7 +24,9 @@ Gyrelle receiver idle, port terminated: calibration, then the LO running with 10
 rport_p rfp 0 50
 rport_n rfn 0 50
 
-.tran 100p {t_lo+t_settle+t_window+t_extra} 0 2n
+* The maximum step binds only while the LO is held, where 2 ns cost a fifth
+* more iterations and moved no trim code, time or offset.
+.tran 100p {t_lo+t_settle+t_window+t_extra} 0 10n
 
 .control
 set num_threads=1
@@ -37,10 +40,14 @@ save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done)
 * deleted before resuming, since its condition stays true.
 stop when time > $&t_lo
 run
+rusage totiter > idle.iterations
+let lo_start_time = time[length(time) - 1]
 option reltol=1e-3
 set xtrtol=14
 delete all
 resume
+rusage totiter >> idle.iterations
+let end_time = time[length(time) - 1]
 let half = v(vdd)[0] / 2
 
 * offset at mid code and the common mode, at the first strobe and once settled
@@ -58,6 +65,8 @@ meas tran strobe_common_i find common_i at=$&before_strobe > /dev/null
 meas tran strobe_common_q find common_q at=$&before_strobe > /dev/null
 meas tran settled_common_i find common_i at=$&settled_at > /dev/null
 meas tran settled_common_q find common_q at=$&settled_at > /dev/null
+meas tran release_common_i find common_i at=$&t_release > /dev/null
+meas tran release_common_q find common_q at=$&t_release > /dev/null
 let initial_i_mv = abs(initial_i) * 1e3
 let initial_q_mv = abs(initial_q) * 1e3
 let strobe_common_i_mv = abs(strobe_common_i - settled_common_i) * 1e3
@@ -66,6 +75,12 @@ echo "initial_offset_mv = $&initial_i_mv"
 echo "initial_offset_mv = $&initial_q_mv"
 echo "strobe_common_mode_error_mv = $&strobe_common_i_mv"
 echo "strobe_common_mode_error_mv = $&strobe_common_q_mv"
+let release_common_i_mv = abs(release_common_i - settled_common_i) * 1e3
+let release_common_q_mv = abs(release_common_q - settled_common_q) * 1e3
+echo "release_common_mode_v = $&release_common_i"
+echo "release_common_mode_v = $&release_common_q"
+echo "release_common_mode_error_mv = $&release_common_i_mv"
+echo "release_common_mode_error_mv = $&release_common_q_mv"
 
 * trim codes at the end
 let last = length(time) - 1
@@ -87,6 +102,8 @@ wrdata idle.dat v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn)
 echo "f_ripple $&f_ripple" > idle.params
 echo "window_start $&window_start" >> idle.params
 echo "window_stop $&window_stop" >> idle.params
+echo "lo_start_time $&lo_start_time" >> idle.params
+echo "end_time $&end_time" >> idle.params
 .endc
 
 .end

@@ -390,7 +390,9 @@ BENCHES = {"receiver": (receiver, ["receiver"], "receiver"),
 # each bench's iteration counts (run.iterations beside run.params) and the marks they were taken at
 COSTS = {"receiver": [("receiver", [("lo", "lo_start_time")])],
          "blocker": [("blocker", [("lo", "lo_start_time"), ("blocked", "blocker_start_time")])],
-         "model_gain": [("model_gain", [])]}
+         "model_gain": [("model_gain", [])],
+         "idle": [("quiet/idle", [("lo", "lo_start_time")]), ("ripple/idle", [("lo", "lo_start_time")])],
+         "idle_quiet": [("quiet/idle", [("lo", "lo_start_time")])]}
 
 
 def costs(bench, folder):

@@ -200,10 +200,13 @@ def idle_case(tmp_path, offset_i, offset_q, ripple_i, ripple_q, window=(11.05e-6
         "time": ripple_time, "v(supply)": 1.8 + 0.01 * np.sin(2 * np.pi * f_ripple * (ripple_time - t_lo)),
         "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
         "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
-    params = {"f_ripple": f_ripple, "window_start": start, "window_stop": stop}
-    with open(tmp_path / "quiet" / "idle.params", "w") as handle:
-        for key, value in params.items():
-            handle.write(f"{key} {value!r}\n")
+    params = {"f_ripple": f_ripple, "window_start": start, "window_stop": stop,
+              "lo_start_time": t_lo, "end_time": stop + 0.25e-6}
+    for run, counts in (("quiet", [31000, 140000]), ("ripple", [31000, 150000])):
+        with open(tmp_path / run / "idle.params", "w") as handle:
+            for key, value in params.items():
+                handle.write(f"{key} {value!r}\n")
+        write_iterations(tmp_path / run / "idle.iterations", counts)
     return t_lo
 
 
@@ -303,6 +306,18 @@ def test_blocker_prices_each_phase(tmp_path, capsys):
     assert figures["lo_iterations"] == [420000]
     assert figures["lo_iterations_per_us"][0] == pytest.approx(147368, abs=1)
     assert figures["blocked_iterations_per_us"][0] == pytest.approx(200000, abs=1)
+
+
+def test_idle_prices_both_runs_of_the_pair(tmp_path, capsys):
+    # 109,000 and 119,000 iterations over 0.95 us of running LO
+    idle_case(tmp_path, 1e-3, 1e-3, 0.05e-3, 0.05e-3)
+    figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
+    assert figures["lo_iterations"] == [109000, 119000]
+    assert figures["lo_iterations_per_us"] == pytest.approx([114737, 125263], abs=1)
+    os.remove(tmp_path / "ripple" / "idle.iterations")
+    assert measure.main(["idle", "--dir", str(tmp_path)]) == 1
+    figures = figures_of(capsys, ["idle_quiet", "--dir", str(tmp_path)])
+    assert figures["iterations_before_lo"] == [31000]
 
 
 def test_model_gain_prices_its_whole_run(tmp_path, capsys):
