@@ -75,7 +75,8 @@ save v(vdd) v(outip) v(outin) v(outqp) v(outqn) v(cal_done) v(rst_n) v(src_p) v(
 + v(xdut.dac_q5) v(xdut.dac_q4) v(xdut.dac_q3) v(xdut.dac_q2) v(xdut.dac_q1) v(xdut.dac_q0)
 
 * Each calibration runs at reltol 1e-5 and xtrtol 7 and each LO phase at the
-* defaults with xtrtol 14, as in the whole-receiver decks. The stops are
+* defaults with xtrtol 14. Its recorded runs were made at 1e-5, so it keeps
+* that, while the receiver and idle decks calibrate at 1e-4. The stops are
 * deleted before resuming, since their conditions stay true.
 stop when time > $&t_lo
 run

@@ -378,6 +378,53 @@ Inverting output drivers
    started in evaluation, and the ``cosim`` bench ran more than ten times
    slower, with timepoints growing denser as it went. The buffers are back.
 
+Reset levels at the operating point
+   Every whole-receiver run used to start with short_bb and the DAC MSBs
+   low, although the logic resets them high. d_cosim sets each output to
+   zero when it is set up, passes only the inputs at time zero, and first
+   runs Icarus on the first accepted time step, so the operating point saw
+   zeros and the dac_bridges drove 0 V. The path nodes then sat at 0.07 V
+   (tt) instead of VRF, short_bb rose 1.6 ns into the run, and the 0.33 V
+   step reached the TIA inputs through Cc. The output common mode fell to
+   3.5 to 7.7 mV and was still 23 to 111 mV under its settled value at
+   release. The chip never starts this way. The co-simulation wrapper now
+   sends the three lines that reset high (short_bb, dac_i5 and dac_q5)
+   inverted, and ``gyrelle_cal.spice`` inverts them back with XSPICE
+   inverters of 1 ps, so zero on every line is the reset state. At the
+   operating point short_bb and the MSBs sit at the supply, lo_en, swap,
+   strobe and CAL_DONE at ground, and the path nodes at VRF. The RTL is
+   unchanged, and ``logic`` (0 failures) and ``flow`` (0 route violations,
+   77.57 and 0.131 ns of setup and hold slack) gave their earlier figures.
+
+   Short copies of ``idle`` that stop at the LO start gave these figures on
+   the nominal draw. The common mode is the mean of the two outputs of a
+   TIA, against its value 10 ns before CAL_DONE (signed here, I and Q
+   alike). The trim codes (31 and 31), calibration times (5.5516, 5.5520
+   and 5.5515 us) and margins (0.298 us) did not change.
+
+   =======  ==============  ===============  ===============  ===============
+   corner   at release      at first strobe  initial offset   iterations
+            (mV)            (mV)             (mV)             to the LO
+   =======  ==============  ===============  ===============  ===============
+   before
+   tt       -58.16          +0.082           0.7308, 0.7308   31,833
+   ss_cold  -111.23         -4.597           0.7023, 0.7025   32,229
+   ff_hot   -23.31          +0.698           0.7434, 0.7434   31,077
+   now
+   tt       +0.0004         +0.038           0.7330, 0.7330   31,032
+   ss_cold  +0.0005         +0.052           0.7147, 0.7147   31,628
+   ff_hot   -0.003          +0.023           0.7441, 0.7441   30,502
+   =======  ==============  ===============  ===============  ===============
+
+   The figures before match the idle runs of CI at commit a05a4ff to the
+   printed digits. ``cosim`` still gives codes 27 and 38 at the three
+   corners, ``lo_hold`` holds the gates under 0.14 mV and its planted
+   fault still fails it at every corner, and ``startup`` is unchanged
+   (current ratio 1.085 at ss_cold), since it ties the logic's outputs.
+   The receiver, blocker, idle and recalibration decks print the common
+   mode at release (``release_common_mode_v``) and its distance from the
+   settled value (``release_common_mode_error_mv``) for each channel.
+
 Calibration schedule
    The logic counts calibration clocks from the first rising edge after
    RST_N is released. Each step below starts on the edge whose number is
@@ -1307,6 +1354,115 @@ Blocker gain drop between two CI runs
    a blocker residue of about 110 mV beside a 64 mV tone at the output
    leaves the gain sensitive to the step control at the 0.3 dB level. The
    row holds by 0.7 dB in both runs.
+
+Iterations that the benches print
+   ``receiver``, ``blocker`` and ``idle`` write ngspice's count of Newton
+   iterations (``rusage totiter``) at the LO start, at the blocker start and
+   at the end, and ``measure.py`` prints the iterations before the LO
+   (``iterations_before_lo``), those of the running LO (``lo_iterations``)
+   and their rate a microsecond (``lo_iterations_per_us``), and for the
+   blocker the rate of the blocked phase (``blocked_iterations_per_us``).
+   Every CI run therefore prices its own whole-receiver runs. The first
+   ``receiver`` run at tt with the reset levels at the operating point
+   (calibration at reltol 1e-5, nominal draw) printed 31,069 iterations
+   before the LO and 204,350 over the 1.2 us of running LO, or 170,292 a
+   microsecond, 235,419 in all against 235,198 for the deck before.
+
+LO offset shift and the divider's first state
+   ``model_gain`` got the same stop and resume at the LO start, to split its
+   count, and that turned over the divider's first state: both tones moved
+   by 180 degrees, the gain by 0.007 dB (22.2071 to 22.2001 dB at tt), and
+   the LO offset shift from -3.38 and +2.50 mV (I and Q, as in the CI run of
+   commit a05a4ff) to +3.40 and -4.73 mV. The model adds the larger of the
+   two to every draw, so its residual offset depends on which state the
+   divider happens to start in. ``model_gain`` keeps its single run and
+   prints the count of the whole run (``model.iterations``, 116,948 at tt,
+   of which 7,860 fell before the LO in the copy with the stop).
+
+Calibration at reltol 1e-4, second trial
+   The trial after the fourth cut was made again with the reset levels at
+   the operating point, on short copies of ``idle`` that stop at the LO
+   start, at the nominal draws and on mismatch samples 1 and 2 at ss_cold.
+   A maximum step of 10 ns instead of 2 ns was tried beside it: with the LO
+   held the steps between CLKCAL edges grow to the maximum, and in reset
+   and calibration 42% of the time points fall within 2 ns after a CLKCAL
+   edge. Iterations to the LO start:
+
+   ==============  =========  =========  ===========  ==================
+   draw            1e-5, 2ns  1e-4, 2ns  1e-5, 10ns   1e-4, 10ns
+   ==============  =========  =========  ===========  ==================
+   tt              31,032     24,681     24,409       17,372
+   ss_cold         31,628     25,142     24,796       17,657
+   ff_hot          30,502     24,271     24,036       17,022
+   ss_cold seed 1  32,557     25,396                  17,762
+   ss_cold seed 2  32,020     25,527                  17,866
+   ==============  =========  =========  ===========  ==================
+
+   Every trim code (31 and 31 at the nominal draws, 32 and 31 on both
+   seeds), calibration time (5.5516, 5.5520, 5.5515, 5.5520 and 5.5520 us)
+   and initial offset held to the printed six digits in every column, but
+   for one Q offset that moved by 1 nV. The receiver and idle decks now
+   calibrate at 1e-4 with a 10 ns maximum step, which cuts the iterations
+   before the LO by 44%. The blocker keeps 1e-5 and 2 ns (below), and
+   ``cosim`` keeps 1e-5 throughout.
+
+   ``receiver`` at tt, nominal draw, against the run with the chip's start
+   at 1e-5 and 2 ns: 17,406 iterations before the LO (31,069), 204,264 of
+   running LO (204,350) and 10.4 wall minutes (12.8). The gains read 22.257
+   and 22.209 dB (22.231 and 22.204), a tenth of the margin being 0.22 dB,
+   the 40 MHz rejection 31.68 dB (31.67), the I/Q error 1.04 degrees (0.95)
+   and the image rejection 40.5 dB (41.5), a tenth of its margin being
+   1.05 dB. ``idle`` at the three corners,
+   nominal draw, against the CI run of commit a05a4ff: residual offsets
+   1.058 and 2.331 mV at tt (1.050 and 2.336), 0.851 and 2.341 mV at
+   ss_cold (0.922 and 2.309) and 1.195 and 2.251 mV at ff_hot (1.224 and
+   2.270), power 15.66, 11.92 and 21.31 mW (15.69, 11.96 and 21.32), with
+   17,375, 17,647 and 17,001 iterations before the LO and 164,552, 138,310
+   and 186,043 a microsecond of running LO.
+
+   Priced at 2.0 to 3.7 ms an iteration, the 14,000 iterations saved in
+   each of the 41 receiver and idle runs of CI come to 19 to 35
+   CPU-minutes.
+
+Blocker with the cheaper calibration (not adopted)
+   ``blocker`` at tt, nominal draw, with the chip's start, once as it was
+   and once calibrated at 1e-4 with a 10 ns maximum step. The trim codes,
+   the calibration and the gain alone agreed, but the blocked gain moved by
+   0.29 dB, three times a tenth of the drop's margin. That is the
+   sensitivity to the step sequence described under "Blocker gain drop
+   between two CI runs", so the blocker keeps 1e-5 and 2 ns, at a cost of
+   13,700 iterations (2.4%) a run.
+
+   ================  ==========  ==========  ==========  ==========
+   figure            1e-5, 2 ns  1e-4, 10ns  and xtrtol  CI, commit
+                                             10 blocked  a05a4ff
+   ================  ==========  ==========  ==========  ==========
+   gain alone        22.250 dB   22.234 dB   22.234 dB   22.249 dB
+   gain blocked      22.264 dB   21.972 dB   21.845 dB   22.217 dB
+   drop              -0.014 dB   0.262 dB    0.389 dB    0.031 dB
+   before the LO     31,069      17,406      17,406
+   running LO        530,375     531,122     462,685
+   blocked, a us     273,414     274,049     217,018
+   wall minutes      37          29          27
+   ================  ==========  ==========  ==========  ==========
+
+   The CI run was made with the logic's outputs low at the operating
+   point. The wall minutes are those of single-threaded runs on a loaded
+   machine (3.1 to 4.0 ms an iteration).
+
+xtrtol 10 after the blocker (not adopted)
+   The third column above is the same run with the blocked phase at xtrtol
+   10 instead of 7. It is the same run up to the blocker, then takes a
+   fifth fewer iterations a microsecond (68,000 fewer a run, 12%), but the
+   blocked gain moved by a further 0.13 dB, more than a tenth of the drop's
+   margin, so the blocked phase keeps 7.
+
+A shorter reset (not adopted)
+   With the reset levels held at the operating point nothing settles in
+   reset, and RST_N low for 1 us instead of 5 us (CLK2X at 6.85 us) cut the
+   iterations to the LO by a fifth (24,567, 25,088 and 23,959 at tt,
+   ss_cold and ff_hot) with the same codes, times and offsets. The
+   datasheet asks for RST_N low for at least 5 us, so the benches keep it.
 
 Crossed corners
 ---------------
