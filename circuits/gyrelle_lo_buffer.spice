@@ -55,4 +55,10 @@ xmqb_2p drive_qb qb_2 vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=8 ad=8.12 a
 * about 300 um of met2 to the last stage at 0.13 fF/um
 cwire_qb drive_qb vss 40f
 
+* local decoupling, one copy beside each pre-driver
+* 120 pF a copy (750 fingers of 10/2 um, sized as in the switch bank) holds
+* the charge of the last stage's input, about 0.8 pF at each edge. Copies made
+* with m share one mismatch draw, which does not matter for a capacitor.
+xmdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=7500 l=2 nf=750 m=4 ad=1087.5 as=1090.4 pd=7717.5 ps=7738.08
+
 .ends gyrelle_lo_buffer

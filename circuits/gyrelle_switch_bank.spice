@@ -13,6 +13,14 @@ xmq_p gq drive_q vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.15 nf=66 ad=47.85 as=
 xmqb_n gqb drive_qb vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 xmqb_p gqb drive_qb vdd vdd sky130_fd_pr__pfet_01v8 w=330 l=0.15 nf=66 ad=47.85 as=49.3 pd=349.14 ps=359.72
 
+* local decoupling of the last stage, inverted nmos with its gate on vdd
+* 3220 fingers of 10/2 um are 515 pF, half of the receiver's 1 nF, since the
+* gate lines take about half of the LO path's charge. L = 2 um keeps the
+* channel's time constant near 10 ps, so at the 1.8 GHz edge rate its series
+* resistance is a tenth of the capacitor's reactance. 10 um fingers lose 5% to
+* the gate contacts. One instance, as the extraction merges the fingers.
+xmdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=32200 l=2 nf=3220 ad=4669 as=4671.9 pd=33133.8 ps=33154.38
+
 * RF coupling, bottom plate on the pin
 * 51 pF is 7 ohm at 450 MHz
 xcser_p rf_p rfp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=28

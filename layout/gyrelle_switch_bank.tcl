@@ -59,9 +59,12 @@ proc strap {x y line} {
 }
 
 # kit devices
+set decap_fingers 230
+set decap_cells 7
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 5 l 0.15 nf 26 guard 1 viagt 100]
 set driver_n [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 20 guard 1 viagt 100]
 set driver_p [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 66 guard 1 viagt 100]
+set decap [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 10 l 2 nf $decap_fingers m 2 guard 1 poverlap 1 viagb 100]
 set short [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 8 l 0.15 nf 1 guard 1 botc 0 viagt 100]
 set bias [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 20.5 viagb 100]
 set path_column [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 ny 20]
@@ -82,6 +85,14 @@ set path_n {1 bb_in 3 bb_qn 5 bb_ip 7 bb_qp}
 set bus_low 18.5
 set column_pitch 33.46
 set array_low 44
+
+# The decoupling block sits below the row region and the RF coupling
+# capacitors move down by its height. Its cells of two rows share their
+# guard rings, 22.12 um apart.
+set decap_top -47.5
+set decap_half [expr {$decap_fingers * 1.145 + 0.655}]
+set decap_bottom [expr {$decap_top - $decap_cells * 22.12 - 0.17}]
+set drop [expr {-46.5 - $decap_bottom}]
 
 proc slot_x {s} { return [expr {($s - 3.5) * $::pitch}] }
 proc bus_y {k} { return [expr {$::bus_low + 6 * $k}] }
@@ -200,8 +211,8 @@ foreach {side end line input} {1 -1 gi drive_i 1 1 gq drive_q -1 -1 gqb drive_qb
     stack 2 4 [expr {$x_s - 1.5}] [expr {$y + $side * 3.3}] [expr {$x_s + 1.5}] [expr {$y + $side * 4.5}]
     stack 2 4 [expr {$x_g - 0.8}] [expr {$y + $side * 3.3}] [expr {$x_g + 0.8}] [expr {$y + $side * 4.5}]
 }
-tag vdd m5 [expr {-$supply_x - 1.5}] -40 [expr {$supply_x + 1.5}] -36
-tag vss m5 [expr {-$ground_x - 0.9}] -46 278 -42
+tag vdd m5 -$decap_half -40 $decap_half -36
+tag vss m5 -$decap_half -46 278 -42
 
 # path node shorts to vrf, under the rf_n side path-side devices
 set y -24
@@ -230,31 +241,106 @@ stack 1 4 -146 -6.7 -143 -4.8
 rect m1 -140.125 -29.2 -137 -27.3
 stack 1 3 -138.5 -29.2 -137 -27.3
 rect m3 -138.5 -33 -137 -27.3
-rect m4 -146 [expr {$row + 8.2}] -143 -48
+rect m4 -146 [expr {$row + 8.2}] -143 [expr {-48 - $drop}]
 place $bias 140 -33
 rect m1 139.875 -45.2 146 -43.3
 stack 1 4 143 -45.2 146 -43.3
 rect m1 137 -22.7 140.125 -20.8
 stack 1 3 137 -22.7 138.5 -20.8
 rect m3 137 -31 138.5 -20.8
-rect m4 143 [expr {-$row - 5.2}] 146 -48
+rect m4 143 [expr {-$row - 5.2}] 146 [expr {-48 - $drop}]
 foreach end {-1 1} y {-30.05 -46.05} {
     rect m1 [expr {$end * 140}] $y [expr {$end * ($ground_x - 0.8)}] [expr {$y + 0.35}]
     stack 1 4 [expr {$end * $ground_x - 0.8}] $y [expr {$end * $ground_x + 0.8}] [expr {$y + 0.35}]
+}
+
+# Local decoupling of the last stage, one MOS capacitor block below the rows.
+# Each gate-contact row carries a metal 2 vdd line and each row of source and
+# drain strips a metal 2 vss plate. Metal 4 columns, vdd and vss in turn,
+# come down from the metal 5 bars and tap their own lines on every row, so no
+# row is fed through more than a few microns of metal 2.
+set left [expr {-$decap_fingers * 1.145}]
+set right [expr {$decap_fingers * 1.145}]
+set gate_rows {}
+for {set c 0} {$c < $decap_cells} {incr c} {
+    set y [expr {$decap_bottom + 11.145 + $c * 22.12}]
+    place $decap 0 $y
+    lappend gate_rows [expr {$y - 10.55}] $y [expr {$y + 10.55}]
+}
+
+# gate rows
+foreach y $gate_rows {
+    rect m1 [expr {$left + 0.165}] [expr {$y - 0.115}] [expr {$right - 0.165}] [expr {$y + 0.115}]
+    for {set f 0} {$f < $decap_fingers} {incr f} {
+        set x [expr {$left + ($f + 0.5) * 2.29}]
+        rect m1 [expr {$x - 0.25}] [expr {$y - 0.13}] [expr {$x + 0.25}] [expr {$y + 0.13}]
+        rect via1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$left + 0.5}] [expr {$y - 0.3}] [expr {$right - 0.5}] [expr {$y + 0.3}]
+}
+
+# source and drain rows, above each gate row that has one
+set strip_rows {}
+foreach {low middle high} $gate_rows { lappend strip_rows $low $middle }
+foreach y0 $strip_rows {
+    set y1 [expr {$y0 + 10.55}]
+    for {set k 0} {$k <= $decap_fingers} {incr k} {
+        set x [expr {$left + $k * 2.29}]
+        rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.275}] [expr {$x + 0.13}] [expr {$y1 - 0.275}]
+        rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.6}] [expr {$x + 0.13}] [expr {$y1 - 0.6}]
+    }
+    rect m2 [expr {$left - 0.25}] [expr {$y0 + 0.6}] [expr {$right + 0.25}] [expr {$y1 - 0.6}]
+}
+
+# guard ring tie along the bottom
+set y $decap_bottom
+rect m1 [expr {$left - 0.5}] [expr {$y - 0.43}] [expr {$right + 0.5}] [expr {$y + 0.2}]
+rect via1 [expr {$left - 0.5}] [expr {$y - 0.4}] [expr {$right + 0.5}] [expr {$y + 0.1}]
+rect m2 [expr {$left - 0.5}] [expr {$y - 0.4}] [expr {$right + 0.5}] [expr {$y + 0.1}]
+
+# Metal 4 columns, 2.8 um on a 4 um pitch. A column is left out where it
+# would meet an RF drop, or where a vdd column would meet a ground join.
+set n 0
+for {set x [expr {$left + 0.5}]} {$x + 2.8 < $right} {set x [expr {$x + 4}]} {
+    set net [expr {$n % 2 ? "vss" : "vdd"}]
+    incr n
+    set keep 1
+    foreach {low high net_ok} [list 142.7 146.3 none [expr {$ground_x - 1.3}] [expr {$ground_x + 1.3}] vss] {
+        foreach sign {1 -1} {
+            set a [expr {min($sign * $low, $sign * $high)}]
+            set b [expr {max($sign * $low, $sign * $high)}]
+            if {$x < $b && $x + 2.8 > $a && $net ne $net_ok} { set keep 0 }
+        }
+    }
+    if {!$keep} { continue }
+    if {$net eq "vdd"} {
+        rect m4 $x [expr {$decap_bottom - 0.4}] [expr {$x + 2.8}] -36.3
+        stack 4 5 [expr {$x + 0.2}] -39.7 [expr {$x + 2.6}] -36.3
+        foreach y $gate_rows {
+            stack 2 4 [expr {$x + 0.3}] [expr {$y - 0.2}] [expr {$x + 2.5}] [expr {$y + 0.2}]
+        }
+    } else {
+        rect m4 $x [expr {$decap_bottom - 0.4}] [expr {$x + 2.8}] -42.3
+        stack 4 5 [expr {$x + 0.2}] -45.7 [expr {$x + 2.6}] -42.3
+        foreach y $strip_rows {
+            stack 2 4 [expr {$x + 0.3}] [expr {$y + 0.7}] [expr {$x + 2.5}] [expr {$y + 9.85}]
+        }
+        stack 2 4 [expr {$x + 0.3}] [expr {$decap_bottom - 0.34}] [expr {$x + 2.5}] [expr {$decap_bottom + 0.04}]
+    }
 }
 
 # RF coupling capacitors, seven columns of four units each
 foreach end {-1 1} top {rf_p rf_n} bottom {rfp rfn} {
     for {set j 0} {$j < 7} {incr j} {
         set x [expr {$end * (252.07 - $j * $column_pitch)}]
-        place $coupling_column $x -115.2
-        rect m4 [expr {$x - 0.99}] -52 [expr {$x - 0.47}] -48
-        rect m4 [expr {$x + 15.41}] -180 [expr {$x + 15.93}] -178.4
+        place $coupling_column $x [expr {-115.2 - $drop}]
+        rect m4 [expr {$x - 0.99}] [expr {-52 - $drop}] [expr {$x - 0.47}] [expr {-48 - $drop}]
+        rect m4 [expr {$x + 15.41}] [expr {-180 - $drop}] [expr {$x + 15.93}] [expr {-178.4 - $drop}]
     }
     set inner [expr {$end * (252.07 - 6 * $column_pitch)}]
     set outer [expr {$end * 252.07}]
-    rect m4 [expr {min($inner, $outer) - 1}] -51 [expr {max($inner, $outer) + 1}] -48
-    tag $bottom m4 [expr {min($inner, $outer) + 15}] -183 [expr {max($inner, $outer) + 16}] -180
+    rect m4 [expr {min($inner, $outer) - 1}] [expr {-51 - $drop}] [expr {max($inner, $outer) + 1}] [expr {-48 - $drop}]
+    tag $bottom m4 [expr {min($inner, $outer) + 15}] [expr {-183 - $drop}] [expr {max($inner, $outer) + 16}] [expr {-180 - $drop}]
 }
 
 # path capacitors, interleaved columns ABCDDCBA twice about the centre
