@@ -139,6 +139,22 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
+def peak_over_mean(time, current, start, stop):
+    """Largest pin current on the simulator's points in [start, stop] over its time average there.
+
+    With the supply quiet and the LO running, every swing of the pin current in the
+    window comes from the LO edges, so this is the peak at the LO rate. No point is
+    interpolated: a peak between two points is not seen, and none is made up.
+    """
+    mean = window_mean(time, current, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("too few time points in the window")
+    if mean <= 0:
+        raise MeasurementError(f"mean pin current {mean} A is not positive")
+    return float(np.max(current[inside]) / mean)
+
+
 # figures
 
 def db(ratio):
@@ -244,6 +260,7 @@ def idle(tables, params, degree=1, delay=0.0):
     if power <= 0:
         raise MeasurementError(f"supply power {power} W is not positive")
     figures.append(("power_mw", power * 1e3))
+    figures.append(("pin_current_peak_ratio", peak_over_mean(column(quiet, "time"), current, start, stop)))
     return figures
 
 

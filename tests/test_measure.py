@@ -247,6 +247,87 @@ def test_idle_without_the_rippled_run_fails(tmp_path, capsys):
     assert "ripple/idle.dat" in capsys.readouterr().err
 
 
+
+# pin current at the LO rate
+
+def pulse_current(start, stop, heights, base=5e-3, period=0.5e-6 / 450, width=0.1e-9):
+    """A base current with triangular pulses, one a period, cycling through heights.
+
+    The simulator's points crowd around each pulse and every apex is a point, as at
+    an edge. Returns the points, the current and its exact time average over whole
+    cycles of the heights.
+    """
+    apexes = start + period * (np.arange(int(round((stop - start) / period))) + 0.5)
+    sides = np.concatenate([apex + width / 2 * np.linspace(-1, 1, 41) for apex in apexes])
+    time = np.unique(np.concatenate((uneven_time(start, stop, seed=13), sides, [start, stop])))
+    time = time[(time >= start) & (time <= stop)]
+    current = np.full_like(time, base)
+    for index, apex in enumerate(apexes):
+        height = heights[index % len(heights)]
+        current += height * np.clip(1 - np.abs(time - apex) / (width / 2), 0, None)
+    mean = base + np.mean(heights) * width / 2 / period
+    return time, current, mean
+
+
+@pytest.mark.parametrize("heights", [[30e-3, 20e-3], [20e-3, 30e-3]])
+def test_peak_over_mean_takes_the_highest_pulse_over_the_time_average(heights):
+    # 5 mA with 30 and 20 mA pulses: mean 6.125 mA, peak 35 mA, ratio 5.71
+    time, current, mean = pulse_current(0, 0.5e-6, heights)
+    ratio = measure.peak_over_mean(time, current, 0, 0.5e-6)
+    assert ratio == pytest.approx(35e-3 / mean, rel=2e-3)
+    # a mean over the points, which crowd at the pulses, would read far lower
+    assert 35e-3 / np.mean(current) < 0.6 * ratio
+
+
+def test_peak_over_mean_of_a_decoupled_pin():
+    # 9 mA with 4 mA of ripple at the LO rate: 13 over 9
+    time = uneven_time(0, 0.5e-6, seed=4)
+    current = 9e-3 + 4e-3 * np.cos(2 * np.pi * F_LO * time)
+    time = np.unique(np.concatenate((time, np.arange(0, 0.5e-6, 1 / F_LO))))
+    current = 9e-3 + 4e-3 * np.cos(2 * np.pi * F_LO * time)
+    assert measure.peak_over_mean(time, current, 0, 0.5e-6) == pytest.approx(13 / 9, rel=1e-4)
+
+
+def test_peak_over_mean_refuses_a_current_of_the_wrong_sign_and_a_short_window():
+    time, current, _ = pulse_current(0, 0.5e-6, [30e-3])
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_over_mean(time, -current, 0, 0.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_over_mean(time, current, 0.1e-6, 0.7e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.peak_over_mean(time, current, 0.2e-6, 0.2e-6 + 2e-12)
+
+
+def test_idle_prints_the_pin_current_ratio(tmp_path, capsys):
+    idle_case(tmp_path, 1e-3, 1e-3, 0.05e-3, 0.05e-3)
+    table = measure.read_table(tmp_path / "quiet" / "idle.dat")
+    time, current, mean = pulse_current(table["time"][0], table["time"][-1], [30e-3], period=1 / F_LO)
+    columns = {"time": time, "v(vdd)": 1.8 - 0.5 * current, "i(vsupply)": -current}
+    for name in ("v(outip)", "v(outin)", "v(outqp)", "v(outqn)"):
+        columns[name] = np.interp(time, table["time"], table[name])
+    write_bench(tmp_path / "quiet", "idle", {}, columns)
+    with open(tmp_path / "quiet" / "idle.params", "w") as handle:
+        handle.write("f_ripple 2e6\nwindow_start 1.105e-05\nwindow_stop 1.155e-05\n")
+    figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
+    assert figures["pin_current_peak_ratio"] == pytest.approx([35e-3 / mean], rel=2e-3)
+
+
+def test_idle_without_the_pin_current_fails(tmp_path, capsys):
+    idle_case(tmp_path, 1e-3, 1e-3, 0.05e-3, 0.05e-3)
+    table = measure.read_table(tmp_path / "quiet" / "idle.dat")
+    del table["i(vsupply)"]
+    write_bench(tmp_path / "quiet", "idle", {}, table)
+    with open(tmp_path / "quiet" / "idle.params", "w") as handle:
+        handle.write("f_ripple 2e6\nwindow_start 1.105e-05\nwindow_stop 1.155e-05\n")
+    assert measure.main(["idle", "--dir", str(tmp_path)]) == 1
+    assert "i(vsupply)" in capsys.readouterr().err
+
+
+def test_garbled_pin_current_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(os.path.join(CASES, "pin_current_not_a_number.dat"))
+
+
 # refits: a figure must not follow its baseline order or window
 
 def test_ripple_holds_with_the_baseline_order_and_a_later_window(tmp_path):
