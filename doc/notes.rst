@@ -119,6 +119,71 @@ Edge timing wrapped with the ideal period
    5 ps short, so one rise read about 5.7 ps slow. ``core`` and ``lo_path``
    now time each edge from its own first crossing.
 
+Local decoupling
+   Without decoupling of its own, the receiver drew -0.07 to 32.3 mA from
+   the pin in the quiet ``idle`` run at tt (nominal draw, mean 8.75 mA),
+   and the 0.5 ohm package moved vdd by 16.2 mV peak to peak. The pin
+   current is almost all at 1.8 GHz and its harmonics (8.4 mA at 1.8 GHz,
+   0.13 mA at 900 MHz), because each LO period has four gate-line edges.
+   The LO path now carries about 1 nF of thin-oxide MOS capacitance from
+   vdd to vss, which with the package's 0.5 ohm puts the corner near
+   320 MHz: 515 pF in the drawn core beside the last stage and 120 pF
+   beside each pre-driver. The split follows the charge of an edge, about
+   1.1 pF at a gate line and 0.8 pF at a last-stage input. The divider has
+   none of its own, since the row holds at every corner without it.
+
+   Each capacitor is an nfet_01v8 in inversion, with its gate on vdd and
+   its channel and body on vss. A 10/2 um finger is 160 fF at tt (AC run,
+   8.0 fF/um2 of gate). The channel is fed from both ends, so its time
+   constant is Rsq C L^2 / 12, and with Rsq about 3.6 kohm (712 ohm for a
+   10/2 finger at tt, 575 ohm at ss_cold) that is about 10 ps at L = 2 um.
+   The series resistance of 1 nF is then about 0.01 ohm, a tenth of its
+   reactance at 1.8 GHz. At L = 4 um it would be four tenths, for 7% more
+   capacitance per area. The kit's models are quasi-static, so no run
+   shows this resistance, and the figure is an estimate. 10 um fingers lose
+   5% of the height to the gate contacts. The pfet would have about three
+   times the resistance.
+
+   The size came from short copies of the ``idle`` deck at tt (nominal
+   draw, a MOS capacitor added on vdd at the top, 0.25 us windows): 500 pF
+   gave a peak ratio of 1.48 and 3.5 mV peak to peak, 1 nF gave 1.25 and
+   1.9 mV (90,773 and 90,581 iterations, about 4.5 CPU-minutes each).
+
+   The quiet ``idle`` run, nominal draw, before (commit 8625985) and after
+   (commit f39257c), pin current and vdd over the residual-offset window:
+
+   ==========================  ==========  ==========  ==========  ==========
+   figure                      tt before   tt          ss_cold     ff_hot
+   ==========================  ==========  ==========  ==========  ==========
+   pin current, min            -0.07 mA    7.00 mA     6.13 mA     8.63 mA
+   pin current, max            32.31 mA    11.02 mA    9.31 mA     14.11 mA
+   pin current, mean           8.753 mA    8.759 mA    7.405 mA    10.838 mA
+   peak over mean              3.69        1.26        1.26        1.30
+   vdd peak to peak            16.2 mV     2.0 mV      1.6 mV      2.7 mV
+   power                       15.689 mW   15.727 mW   11.968 mW   21.40 mW
+   ==========================  ==========  ==========  ==========  ==========
+
+   The rows that the decoupling could move still hold. The figures are
+   given at tt, ss_cold and ff_hot, before from the CI run of commit
+   a05a4ff (no circuit has changed since) and after from ``lo_path``,
+   ``startup`` and ``lo_hold`` on commit f39257c, with ``core`` from the
+   core's own configuration:
+
+   ========================  =========================  =========================
+   figure                    before                     after
+   ========================  =========================  =========================
+   lo_path edge              59.46, 71.29, 55.62 ps     58.65, 70.43, 55.37 ps
+   core edge                 59.53, 71.57, 56.92 ps     58.85, 70.96, 56.63 ps
+   switch pair               14.58, 15.34, 13.77 ohm    14.58, 15.34, 13.77 ohm
+   I/Q spacing error         0.77, 0.36, 0.89 deg       0.79, 0.39, 0.88 deg
+   start-up ratio, worst     1.08462 (ss_cold)          1.08466 (ss_cold)
+   gate held in reset        0.05, 0.03, 0.14 mV        0.0009, 0.0006, 0.098 mV
+   ========================  =========================  =========================
+
+   Adding the capacitors moves the kit's mismatch draws of every device
+   after them in the netlist (the switch bank, bias, TIAs, DACs and
+   comparators), so every seeded figure is a new draw, not a shifted one.
+
 Baseband
 --------
 
@@ -309,8 +374,9 @@ The switch bank is drawn by ``layout/gyrelle_switch_bank.tcl`` from the
 kit's Magic device generators: the four path capacitors as 16 columns of
 20 units interleaved ABCD DCBA twice, two mirrored rows of eight switches
 with the four gate lines on metal 2 between them, each last-stage inverter
-at the end of the row it drives, and the generators' guard rings. It is
-472,290 um2 (about 546 by 865 um). ``signoff/gyrelle_core.toml`` holds its
+at the end of the row it drives, the last stage's decoupling below the
+rows, and the generators' guard rings. It is 557,470 um2 (about 546 by
+1021 um). ``signoff/gyrelle_core.toml`` holds its
 DRC, LVS and the ``core_edges`` row on ``core``, a bench that drives it
 from the real divider and pre-drivers and loads it with the real TIAs and
 bias block.
@@ -345,6 +411,36 @@ Path capacitance counted twice over each unit
    benches, and the path pole about 4% low, which leaves the extracted
    40 MHz rejection slightly optimistic (about 0.3 dB by the pole's
    slope). The RF nodes carry 2.25 pF of the same kind.
+
+Decoupling block
+   The last stage's 515 pF sits in one block between the switch rows and
+   the RF coupling capacitors, which moved down by 149.9 um, so the core
+   grew from 472,290 to 557,470 um2. The block is seven generator cells of
+   nfet_01v8, each 230 fingers of 10/2 um in two rows, stacked so that
+   neighbours share a guard ring. Every gate-contact row has a metal 2 vdd
+   line and every row of source and drain strips a metal 2 vss plate.
+   Metal 4 columns, 2.8 um wide and vdd and vss in turn on a 4 um pitch,
+   come down from the metal 5 supply bars, which now span the block, and
+   tap their own lines on every row. A column is left out where it would
+   meet an RF drop or, for vdd, a ground join. The extraction merges the
+   3,220 fingers into one device and finds 13.1 pF of wiring from vdd to
+   vss (0.17 pF before). The columns' resistance, about 2.7 ohm each over
+   160 um and loaded along their length, makes roughly 0.03 ohm for the
+   block, and the channel about 0.02 ohm more. Both are estimates, since the extraction
+   has no resistance.
+
+   ``signoff run signoff/gyrelle_core.toml -j 2`` on the tree of commit
+   75e4e6f passed every check (DRC in both decks, LVS, ``core_edges`` at the three
+   corners and the gate-line fault, which LVS still catches), in 20.9
+   minutes and 26.5 CPU-minutes. The KLayout DRC took 902 s of it. The CI
+   run of commit a05a4ff took 10.3 minutes and 11.9 CPU-minutes for the
+   same configuration.
+
+Latch-up spacing in the first decoupling block
+   The first block was one generator cell of 14 rows in one guard ring,
+   and Magic's full rules found 2,604 errors of LU.2 (n-diffusion more
+   than 15 um from a p-tap) in its middle rows. Cells of two rows keep
+   every channel within one row, 10.5 um, of a ring.
 
 Calibration logic and comparators
 ---------------------------------
@@ -1307,6 +1403,34 @@ Blocker gain drop between two CI runs
    a blocker residue of about 110 mV beside a 64 mV tone at the output
    leaves the gain sensitive to the step control at the 0.3 dB level. The
    row holds by 0.7 dB in both runs.
+
+Cost of the decoupling, and bypass again
+   Short copies of the ``receiver`` deck at tt (nominal draw, stopped
+   0.3 us after the LO starts, ``rusage all`` at the LO start and at the
+   end, so the table holds the running LO alone), before the decoupling
+   (netlists of commit 8625985) and after it (commit f39257c), each with
+   and without ``.option bypass=1``. The two runs of a pair ran side by
+   side, and the load times are comparable within a pair only, because
+   the same deck took 281 s alone and 326 s beside another run.
+
+   ======================  ==========  ==========  ==========  ==========
+   0.3 us of running LO    before      bypass      after       bypass
+   ======================  ==========  ==========  ==========  ==========
+   Newton iterations       50,113      50,634      49,355      50,665
+   accepted time points    6,913       6,989       6,762       6,958
+   rejected time points    2,398       2,486       2,368       2,495
+   device load time        116.5 s     96.3 s      148.8 s     113.6 s
+   load per iteration      2.32 ms     1.90 ms     3.02 ms     2.24 ms
+   ======================  ==========  ==========  ==========  ==========
+
+   The decoupling leaves the work of the running LO as it was, about
+   165,000 iterations a microsecond against 167,000. Bypass costs 1 to 3% more iterations and cuts the load time of an
+   iteration by 18% before the decoupling and by 26% after it, so with the
+   quiet supply it saves 19% of the running LO's analysis time (14%
+   before). In the calibration before the LO it takes 5% more iterations
+   (33,452 against 31,746 after the decoupling) for 17% less load time.
+   The whole short copy took 265 s of user time with bypass against 314 s
+   without.
 
 Crossed corners
 ---------------
