@@ -1424,13 +1424,49 @@ Cost of the decoupling, and bypass again
    ======================  ==========  ==========  ==========  ==========
 
    The decoupling leaves the work of the running LO as it was, about
-   165,000 iterations a microsecond against 167,000. Bypass costs 1 to 3% more iterations and cuts the load time of an
-   iteration by 18% before the decoupling and by 26% after it, so with the
-   quiet supply it saves 19% of the running LO's analysis time (14%
-   before). In the calibration before the LO it takes 5% more iterations
+   165,000 iterations a microsecond against 167,000. Bypass costs 1 to 3%
+   more iterations and cuts the load time of an iteration by 18% before
+   the decoupling and by 26% after it, so with the quiet supply it saves
+   19% of the running LO's analysis time (14% before). In the calibration before the LO it takes 5% more iterations
    (33,452 against 31,746 after the decoupling) for 17% less load time.
    The whole short copy took 265 s of user time with bypass against 314 s
    without.
+
+   Full runs at tt (nominal draw, decks of commit f39257c, with and
+   without ``.option bypass=1``): ``receiver``, ``blocker`` and ``model``
+   through ``signoff sim``, and the quiet ``idle`` run as hand copies of
+   the deck that ``signoff sim`` wrote, since the idle deck is being
+   rewritten. The limit of each figure, and a tenth of its distance from
+   it without bypass, are:
+
+   ==========================  ========  ========  ========  ===============
+   figure                      limit     without   bypass    tenth of margin
+   ==========================  ========  ========  ========  ===============
+   receiver gain, I            20 dB     22.206    22.197    0.22
+   receiver gain, Q            20 dB     22.271    22.129    0.23
+   40 MHz rejection            20 dB     31.581    31.500    1.16
+   image rejection (stretch)   30 dB     44.108    40.865    1.41
+   blocker gain drop           1 dB      -0.021    0.374     0.10
+   model gain error            1 dB      0.069     0.183     0.093
+   residual offset, I          6 mV      1.120     1.215     0.49
+   residual offset, Q          6 mV      2.354     2.189     0.36
+   power                       24 mW     15.727    16.244    0.83
+   pin current peak ratio      2         1.258     1.353     0.074
+   calibration time            8 us      5.5516    5.5516    0.24
+   calibration margin          0.25 us   0.29839   0.29839   0.005
+   ==========================  ========  ========  ========  ===============
+
+   Bypass moved the blocker's gain drop by 0.395 dB, the model's gain
+   error by 0.113 dB, the pin current's ratio by 0.094 and the image
+   rejection by 3.2 dB, each more than a tenth of its margin, and the LO's
+   offset shift in ``model_gain`` from -2.97 to -5.24 mV. It is therefore
+   not in the decks, and it was not run at another corner. Its time saving
+   in these runs was a quarter of the blocker (27.0 against 36.5 minutes)
+   and 3% of the receiver (12.9 against 13.3), beside other runs on the
+   machine, and the idle copy took 133,766 iterations against 130,189.
+   Bypass decides for each device from how far its terminals moved, so in
+   a quiet and rippled pair it can skip different evaluations in the two
+   runs. The pair was not run with it.
 
 Crossed corners
 ---------------
