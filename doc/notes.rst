@@ -180,6 +180,10 @@ Local decoupling
    gate held in reset        0.05, 0.03, 0.14 mV        0.0009, 0.0006, 0.098 mV
    ========================  =========================  =========================
 
+   Outside CI, ``core`` at the slow and hot crossing (ss, 1.62 V, 85 C)
+   gave 74.3 ps and lines crossing at 0.06 V, against 75.0 ps and 0.06 V
+   before (see "Gate-line falls slow when slow and hot").
+
    Adding the capacitors moves the kit's mismatch draws of every device
    after them in the netlist (the switch bank, bias, TIAs, DACs and
    comparators), so every seeded figure is a new draw, not a shifted one.
