@@ -430,13 +430,13 @@ Decoupling block
    3,220 fingers into one device and finds 13.1 pF of wiring from vdd to
    vss (0.17 pF before). The columns' resistance, about 2.7 ohm each over
    160 um and loaded along their length, makes roughly 0.03 ohm for the
-   block, and the channel about 0.02 ohm more. Both are estimates, since the extraction
-   has no resistance.
+   block, and the channel about 0.02 ohm more. Both are estimates, since
+   the extraction has no resistance.
 
    ``signoff run signoff/gyrelle_core.toml -j 2`` on the tree of commit
-   75e4e6f passed every check (DRC in both decks, LVS, ``core_edges`` at the three
-   corners and the gate-line fault, which LVS still catches), in 20.9
-   minutes and 26.5 CPU-minutes. The KLayout DRC took 902 s of it. The CI
+   75e4e6f passed every check (DRC in both decks, LVS, ``core_edges`` at
+   the three corners and the gate-line fault, which LVS still catches), in
+   20.9 minutes and 26.5 CPU-minutes. The KLayout DRC took 902 s of it. The CI
    run of commit a05a4ff took 10.3 minutes and 11.9 CPU-minutes for the
    same configuration.
 
@@ -1431,8 +1431,9 @@ Cost of the decoupling, and bypass again
    165,000 iterations a microsecond against 167,000. Bypass costs 1 to 3%
    more iterations and cuts the load time of an iteration by 18% before
    the decoupling and by 26% after it, so with the quiet supply it saves
-   19% of the running LO's analysis time (14% before). In the calibration before the LO it takes 5% more iterations
-   (33,452 against 31,746 after the decoupling) for 17% less load time.
+   19% of the running LO's analysis time (14% before). In the calibration
+   before the LO it takes 5% more iterations (33,452 against 31,746 after
+   the decoupling) for 17% less load time.
    The whole short copy took 265 s of user time with bypass against 314 s
    without.
 
