@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup rtl logic layout picture receiver sim flow test check refit path-ripple crossings points recalibration plots datasheet clean
+.PHONY: all setup rtl logic layout picture receiver sim flow test check refit path-ripple crossings points recalibration plots datasheet grid-evidence clean
 
 all: rtl layout
 
@@ -78,6 +78,13 @@ path-ripple: setup layout
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_lo=0 --out build/path_ripple/lo_quiet
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_baseband=0 --out build/path_ripple/baseband_quiet
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_bias=0 --out build/path_ripple/bias_quiet
+
+# the idle bench's fixed time grid on the worst draw of each corner in the CI
+# run of commit a05a4ff: the LO phase pair at the grid step, at half and a
+# quarter of it, and with 5 and 20 mV of ripple (outside CI, about 9 CPU-hours
+# on three cores)
+grid-evidence: setup rtl layout
+	signoff sim benches/grid.toml grid_evidence --corner tt,ss_cold,ff_hot -j 3 --out build/grid_evidence
 
 # block benches at the corner crossings, outside CI
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_high_supply slow_low_passives fast_high_passives sf fs

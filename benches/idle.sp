@@ -1,4 +1,4 @@
-Gyrelle receiver idle, port terminated: calibration, then the LO running with 10 mV of supply ripple at 2 MHz
+Gyrelle receiver idle, port terminated: reset and calibration up to the LO start, then every node's voltage
 
 .include $ROOT/circuits/gyrelle_rx.spice
 .include $ROOT/circuits/gyrelle_cal.spice
@@ -6,41 +6,39 @@ Gyrelle receiver idle, port terminated: calibration, then the LO running with 10
 .include $ROOT/benches/gyrelle_clk2x.spice
 .model gyrelle_cal_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/gyrelle_cal.vvp"])
 .option klu
-* Until the LO starts, reltol 1e-5: the comparators decide on a millivolt or
-* less, and at the default 1e-3 a trim code moved by one with the time step.
+* reltol 1e-5: the comparators decide on a millivolt or less, and at the
+* default 1e-3 a trim code moved by one with the time step
 .option reltol=1e-5
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.1u t_window=0.5u t_extra=0
-.param ripple=10m f_ripple=2e6
+* The LO phase (idle_lo.sp) restarts from the state at t_lo, so the ripple
+* stays off here.
+.param f_lo=450e6 t_release=5u t_lo=10.85u
+.param ripple=0 f_ripple=2e6
 
 .csparam t_release={t_release}
 .csparam t_lo={t_lo}
-.csparam f_ripple={f_ripple}
-.csparam window_start={t_lo+t_settle}
-.csparam window_stop={t_lo+t_settle+t_window}
+.csparam level={vdd}
 
 * terminated port
 rport_p rfp 0 50
 rport_n rfn 0 50
 
-.tran 100p {t_lo+t_settle+t_window+t_extra} 0 2n
+.tran 100p {t_lo} 0 2n
 
 .control
 set num_threads=1
-save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done) v(xdut.strobe)
-+ v(xdut.dac_i5) v(xdut.dac_i4) v(xdut.dac_i3) v(xdut.dac_i2) v(xdut.dac_i1) v(xdut.dac_i0)
-+ v(xdut.dac_q5) v(xdut.dac_q4) v(xdut.dac_q3) v(xdut.dac_q2) v(xdut.dac_q1) v(xdut.dac_q0)
-
-* The LO runs at the default reltol and at twice the default trtol, which
-* costs a third less. With the logic's XSPICE devices present, ngspice sets
-* trtol from xtrtol whenever an analysis starts or resumes. The stop is
-* deleted before resuming, since its condition stays true.
-stop when time > $&t_lo
+save all
 run
-option reltol=1e-3
-set xtrtol=14
-delete all
-resume
+rusage totiter trantime
+
+* Every vector, of which pair.py keeps the node voltages at the last point as
+* the state at t_lo. Written before any other vector is made, so that all have
+* the run's length.
+set filetype=binary
+write state.raw
+echo "t_lo $&t_lo" > calibration.params
+echo "vdd $&level" >> calibration.params
+
 let half = v(vdd)[0] / 2
 
 * offset at mid code and the common mode, at the first strobe and once settled
@@ -67,7 +65,7 @@ echo "initial_offset_mv = $&initial_q_mv"
 echo "strobe_common_mode_error_mv = $&strobe_common_i_mv"
 echo "strobe_common_mode_error_mv = $&strobe_common_q_mv"
 
-* trim codes at the end
+* trim codes at t_lo
 let last = length(time) - 1
 let code_i = 32*(v(xdut.dac_i5)[last] gt half) + 16*(v(xdut.dac_i4)[last] gt half) + 8*(v(xdut.dac_i3)[last] gt half)
 let code_i = code_i + 4*(v(xdut.dac_i2)[last] gt half) + 2*(v(xdut.dac_i1)[last] gt half) + (v(xdut.dac_i0)[last] gt half)
@@ -80,13 +78,6 @@ let calibration_time_us = (cal_done_at - t_release) * 1e6
 echo "calibration_time_us = $&calibration_time_us"
 let calibrated_margin_us = (t_lo - cal_done_at) * 1e6
 echo "calibrated_margin_us = $&calibrated_margin_us"
-
-set wr_singlescale
-set wr_vecnames
-wrdata idle.dat v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn)
-echo "f_ripple $&f_ripple" > idle.params
-echo "window_start $&window_start" >> idle.params
-echo "window_stop $&window_stop" >> idle.params
 .endc
 
 .end

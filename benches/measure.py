@@ -219,31 +219,70 @@ def blocker(tables, params, degree=3, delay=0.0):
     return [("gain_alone_db", gains[0]), ("gain_blocked_db", gains[1]), ("gain_drop_db", gains[0] - gains[1])]
 
 
-def idle(tables, params, degree=1, delay=0.0):
-    """Residual offset and power from the quiet run, and the ripple rejection from the
-    rippled run less the quiet one where the pair has both (idle_quiet has the first alone)."""
-    quiet, rippled = tables["quiet/idle"], tables.get("ripple/idle")
+def same_grid(first, second):
+    """The two phases' common time points; they must match exactly, since only then do the
+    phases' numerical errors cancel in their difference."""
+    if first.shape != second.shape:
+        raise MeasurementError(f"the phases have {first.size} and {second.size} time points")
+    differ = np.flatnonzero(first != second)
+    if differ.size:
+        index = differ[0]
+        raise MeasurementError(f"the phases' time points differ at {differ.size} points, first at point {index} "
+                               f"({first[index]:.12g} against {second[index]:.12g} s)")
+    return first
+
+
+def fit_on_grid(time, difference, start, stop, frequencies, degree):
+    """Tones of a difference over [start, stop) at the simulator's own, shared time points."""
+    check_cycles(start, stop, frequencies)
+    resample(time, difference, start, stop, stop - start)
+    inside = (time >= start) & (time < stop)
+    return least_squares(time[inside], difference[inside], start, stop, frequencies, degree)
+
+
+def ripple_tones(tables, params, degree=1, delay=0.0):
+    """Each channel's ripple tone, rippled phase less quiet, as a phasor in volts for 10 mV of
+    ripple at the supply, and the supply's own tone."""
+    quiet, rippled = tables["lo/idle_quiet"], tables["lo/idle_ripple"]
+    time = same_grid(column(quiet, "time"), column(rippled, "time"))
     start, stop = window(params, "window", delay)
-    ripple_frequency = params["f_ripple"]
-    if rippled is not None:
-        supply, _ = fit_tones(column(rippled, "time"), column(rippled, "v(supply)"), start, stop,
-                              [ripple_frequency], degree=0, resampled=False)
-    figures = []
+    frequency = [params["f_ripple"]]
+    supply, _ = fit_tones(time, column(rippled, "v(supply)") - column(quiet, "v(supply)"), start, stop,
+                          frequency, degree=0, resampled=False)
+    if abs(supply[0]) == 0:
+        raise MeasurementError("the supply carries no ripple")
+    tones = []
     for plus, minus in (("v(outip)", "v(outin)"), ("v(outqp)", "v(outqn)")):
-        before = (column(quiet, "time"), differential(quiet, plus, minus))
-        figures.append(("residual_offset_mv", abs(window_mean(*before, start, stop)) * 1e3))
-        if rippled is None:
-            continue
-        after = (column(rippled, "time"), differential(rippled, plus, minus))
         # One cycle of the difference: a sloped baseline takes up what is left of the
         # ripple's start transient, and from order 4 up a polynomial absorbs the cycle itself.
-        tone, _ = fit_difference(before, after, start, stop, [ripple_frequency], degree)
-        figures.append(("ripple_rejection_db", db(abs(supply[0]) / abs(tone[0]))))
+        tone, _ = fit_on_grid(time, differential(rippled, plus, minus) - differential(quiet, plus, minus),
+                              start, stop, frequency, degree)
+        tones.append(tone[0] * 10e-3 / abs(supply[0]))
+    return tones, supply[0]
+
+
+def idle(tables, params, degree=1, delay=0.0):
+    """Residual offset and power from the quiet phase, and the ripple rejection from the
+    rippled phase less the quiet one where the run has both (idle_quiet has the first alone)."""
+    quiet = tables["lo/idle_quiet"]
+    time = column(quiet, "time")
+    start, stop = window(params, "window", delay)
+    figures = []
+    for plus, minus in (("v(outip)", "v(outin)"), ("v(outqp)", "v(outqn)")):
+        figures.append(("residual_offset_mv", abs(window_mean(time, differential(quiet, plus, minus), start, stop)) * 1e3))
+    if "lo/idle_ripple" in tables:
+        tones, _ = ripple_tones(tables, params, degree, delay)
+        for tone in tones:
+            figures.append(("ripple_rejection_db", db(10e-3 / abs(tone))))
+        for tone in tones:
+            figures.append(("ripple_tone_uv", abs(tone) * 1e6))
     current = -column(quiet, "i(vsupply)")
-    power = window_mean(column(quiet, "time"), current * column(quiet, "v(vdd)"), start, stop)
+    power = window_mean(time, current * column(quiet, "v(vdd)"), start, stop)
     if power <= 0:
         raise MeasurementError(f"supply power {power} W is not positive")
     figures.append(("power_mw", power * 1e3))
+    steps = np.diff(time)
+    figures += [("grid_step_ps", float(np.max(steps)) * 1e12), ("grid_points", float(time.size))]
     return figures
 
 
@@ -329,8 +368,8 @@ def refit(function, tables, params, delay=0.2e-6):
 BENCHES = {"receiver": (receiver, ["receiver"], "receiver"),
            "blocker": (blocker, ["blocker"], "blocker"),
            "model_gain": (model_gain, ["model_gain"], "model_gain"),
-           "idle": (idle, ["quiet/idle", "ripple/idle"], "quiet/idle"),
-           "idle_quiet": (idle, ["quiet/idle"], "quiet/idle"),
+           "idle": (idle, ["lo/idle_quiet", "lo/idle_ripple"], "lo/idle"),
+           "idle_quiet": (idle, ["lo/idle_quiet"], "lo/idle"),
            "path_ripple": (path_ripple, ["path_ripple_quiet", "path_ripple_ripple"], "path_ripple")}
 
 

@@ -160,100 +160,140 @@ def lo_residue(time, level=80e-6):
     return level * (np.cos(2 * np.pi * F_LO * time + 0.2) + np.cos(2 * np.pi * 2 * F_LO * time + 1.1))
 
 
-def idle_case(tmp_path, offset_i, offset_q, ripple_i, ripple_q, window=(11.05e-6, 11.55e-6)):
-    """The quiet run and the rippled run of one draw, each on its own uneven time points."""
-    f_ripple, t_lo = 2e6, 10.85e-6
-    start, stop = window
-    quiet_time = uneven_time(t_lo, stop + 0.25e-6, seed=3)
-    ripple_time = uneven_time(t_lo, stop + 0.25e-6, seed=11)
+def fixed_grid(stop, step=14e-12):
+    # the LO phase's time points: steps that double from a tenth of the grid step, then the grid step
+    ramp = step / 10 * 2.0 ** np.arange(4)
+    return np.concatenate(([0.0], np.cumsum(ramp), ramp.sum() + step * np.arange(1, int((stop - ramp.sum()) / step) + 1)))
 
-    def outputs(time, rippled):
-        # offset, the coupling capacitors' tail after the LO starts and the LO residue, shared by both runs
-        shared_i = offset_i + 2e-3 * np.exp(-(time - t_lo) / 0.55e-6) + lo_residue(time)
-        shared_q = offset_q - 1e-3 * np.exp(-(time - t_lo) / 0.55e-6) + lo_residue(time, 60e-6)
+
+def idle_case(tmp_path, offset_i, offset_q, ripple_i, ripple_q, window=(0.1e-6, 0.6e-6), supply_ripple=10e-3):
+    """The quiet and the rippled LO phase of one draw, restarted at the LO start on one time grid."""
+    f_ripple = 2e6
+    start, stop = window
+    time = fixed_grid(stop + 0.25e-6)
+
+    def outputs(rippled):
+        # offset, the coupling capacitors' tail after the LO starts and the LO residue, shared by both phases
+        shared_i = offset_i + 2e-3 * np.exp(-time / 0.55e-6) + lo_residue(time)
+        shared_q = offset_q - 1e-3 * np.exp(-time / 0.55e-6) + lo_residue(time, 60e-6)
         if rippled:
             # The ripple response starts with the ripple, and the 0.29 MHz coupling high-pass
             # leaves a start transient of about f_hp / f of the tone; 0.2 is taken here.
-            phase = 2 * np.pi * f_ripple * (time - t_lo)
-            transient = 0.2 * np.exp(-(time - t_lo) / 0.55e-6)
-            shared_i = shared_i + ripple_i * (np.sin(phase + 0.4) - transient)
-            shared_q = shared_q + ripple_q * (np.sin(phase - 1.0) + transient)
+            scale = supply_ripple / 10e-3
+            phase = 2 * np.pi * f_ripple * time
+            transient = 0.2 * np.exp(-time / 0.55e-6)
+            shared_i = shared_i + scale * ripple_i * (np.sin(phase + 0.4) - transient)
+            shared_q = shared_q + scale * ripple_q * (np.sin(phase - 1.0) + transient)
         return shared_i, shared_q
 
-    out_i, out_q = outputs(quiet_time, False)
-    (tmp_path / "quiet").mkdir(exist_ok=True)
-    (tmp_path / "ripple").mkdir(exist_ok=True)
-    write_bench(tmp_path / "quiet", "idle", {}, {
-        "time": quiet_time, "v(vdd)": 1.795 * np.ones_like(quiet_time),
-        "i(vsupply)": -0.010 * np.ones_like(quiet_time),
-        "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
-        "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
-    out_i, out_q = outputs(ripple_time, True)
-    write_bench(tmp_path / "ripple", "idle", {}, {
-        "time": ripple_time, "v(supply)": 1.8 + 0.01 * np.sin(2 * np.pi * f_ripple * (ripple_time - t_lo)),
-        "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
-        "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
+    folder = tmp_path / "lo"
+    folder.mkdir(exist_ok=True)
+    for phase, amplitude in (("quiet", 0.0), ("ripple", supply_ripple)):
+        out_i, out_q = outputs(amplitude > 0)
+        write_bench(folder, f"idle_{phase}", {}, {
+            "time": time, "v(supply)": 1.8 + amplitude * np.sin(2 * np.pi * f_ripple * time),
+            "v(vdd)": 1.795 * np.ones_like(time), "i(vsupply)": -0.010 * np.ones_like(time),
+            "v(outip)": 0.6 + out_i / 2, "v(outin)": 0.6 - out_i / 2,
+            "v(outqp)": 0.6 + out_q / 2, "v(outqn)": 0.6 - out_q / 2})
     params = {"f_ripple": f_ripple, "window_start": start, "window_stop": stop}
-    with open(tmp_path / "quiet" / "idle.params", "w") as handle:
+    with open(folder / "idle.params", "w") as handle:
         for key, value in params.items():
             handle.write(f"{key} {value!r}\n")
-    return t_lo
+
+
+def idle_tables(tmp_path):
+    names = ("lo/idle_quiet", "lo/idle_ripple")
+    tables = {name: measure.read_table(tmp_path / f"{name}.dat") for name in names}
+    return tables, measure.read_params(tmp_path / "lo" / "idle.params")
 
 
 @pytest.mark.parametrize("offset_i, offset_q", [(2e-3, -4e-3), (-4e-3, 2e-3)])
 def test_idle_offset_ripple_and_power(tmp_path, capsys, offset_i, offset_q):
     # 50 and 200 uV of ripple for 10 mV at the supply, under a tail and LO residue far larger
-    t_lo = idle_case(tmp_path, offset_i, offset_q, 0.05e-3, 0.2e-3)
+    idle_case(tmp_path, offset_i, offset_q, 0.05e-3, 0.2e-3)
     figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
-    start, stop = 11.05e-6, 11.55e-6
-    tail = 2e-3 * 0.55e-6 / (stop - start) * (math.exp(-(start - t_lo) / 0.55e-6) - math.exp(-(stop - t_lo) / 0.55e-6))
+    start, stop = 0.1e-6, 0.6e-6
+    tail = 2e-3 * 0.55e-6 / (stop - start) * (math.exp(-start / 0.55e-6) - math.exp(-stop / 0.55e-6))
     assert figures["residual_offset_mv"][0] == pytest.approx(abs(offset_i + tail) * 1e3, abs=0.01)
     assert figures["residual_offset_mv"][1] == pytest.approx(abs(offset_q - tail / 2) * 1e3, abs=0.01)
     assert figures["ripple_rejection_db"][0] == pytest.approx(46.02, abs=0.05)
     assert figures["ripple_rejection_db"][1] == pytest.approx(33.98, abs=0.05)
+    assert figures["ripple_tone_uv"] == pytest.approx([50.0, 200.0], rel=5e-3)
     assert figures["power_mw"][0] == pytest.approx(17.95, abs=0.01)
+    assert figures["grid_step_ps"][0] == pytest.approx(14.0, abs=1e-6)
+    assert figures["grid_points"][0] == len(fixed_grid(0.85e-6))
+
+
+@pytest.mark.parametrize("supply_ripple", [5e-3, 10e-3, 20e-3])
+def test_ripple_tone_is_a_phasor_for_10_mv_in_the_rippled_phase_less_the_quiet(tmp_path, supply_ripple):
+    # 30 uV on I at +0.4 rad from sin, so -1.17 rad from cos, whatever the supply's amplitude
+    idle_case(tmp_path, 1e-3, 1e-3, 30e-6, 12e-6, supply_ripple=supply_ripple)
+    tables, params = idle_tables(tmp_path)
+    (tone_i, tone_q), supply = measure.ripple_tones(tables, params)
+    assert abs(supply) == pytest.approx(supply_ripple, rel=1e-6)
+    assert abs(tone_i) == pytest.approx(30e-6, rel=5e-3)
+    assert abs(tone_q) == pytest.approx(12e-6, rel=5e-3)
+    assert np.angle(tone_i) == pytest.approx(0.4 - np.pi / 2, abs=0.01)
+    assert np.angle(tone_q) == pytest.approx(-1.0 - np.pi / 2, abs=0.01)
+    # the phases taken the other way round turn the tone by half a cycle
+    swapped = {"lo/idle_quiet": tables["lo/idle_ripple"], "lo/idle_ripple": tables["lo/idle_quiet"]}
+    (tone_i, _), _ = measure.ripple_tones(swapped, params)
+    assert np.angle(tone_i) == pytest.approx(0.4 + np.pi / 2, abs=0.01)
 
 
 def test_idle_shared_tail_and_residue_cancel(tmp_path, capsys):
-    # with almost no ripple response, what both runs carry must not read as ripple
+    # with almost no ripple response, what both phases carry must not read as ripple
     idle_case(tmp_path, 1e-3, 1e-3, 1e-9, 1e-9)
     figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
     assert min(figures["ripple_rejection_db"]) > 100
 
 
-def test_ripple_after_the_shorter_settling_of_the_deck(tmp_path, capsys):
-    # the deck's window starts 0.1 us after the LO and the ripple, with more of the start transient left
-    idle_case(tmp_path, 2e-3, -4e-3, 0.05e-3, 0.2e-3, window=(10.95e-6, 11.45e-6))
-    figures = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
-    assert figures["ripple_rejection_db"][0] == pytest.approx(46.02, abs=0.05)
-    assert figures["ripple_rejection_db"][1] == pytest.approx(33.98, abs=0.05)
+@pytest.mark.parametrize("phase", ["quiet", "ripple"])
+def test_phases_on_different_time_points_fail(tmp_path, capsys, phase):
+    idle_case(tmp_path, 2e-3, -4e-3, 0.05e-3, 0.2e-3)
+    tables, params = idle_tables(tmp_path)
+    table = tables[f"lo/idle_{phase}"]
+    # one point moved by a femtosecond
+    table["time"] = table["time"].copy()
+    table["time"][20000] += 1e-15
+    with pytest.raises(measure.MeasurementError, match="time points differ at 1 points"):
+        measure.idle(tables, params)
+    # one point fewer, the grid otherwise the same
+    tables, params = idle_tables(tmp_path)
+    tables[f"lo/idle_{phase}"] = {name: values[:-1] for name, values in tables[f"lo/idle_{phase}"].items()}
+    with pytest.raises(measure.MeasurementError, match="time points"):
+        measure.idle(tables, params)
+    path = tmp_path / "lo" / f"idle_{phase}.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    assert measure.main(["idle", "--dir", str(tmp_path)]) == 1
+    assert "time points" in capsys.readouterr().err
 
 
-def test_quiet_run_alone_gives_offset_and_power_without_ripple(tmp_path, capsys):
+def test_quiet_phase_alone_gives_offset_and_power_without_ripple(tmp_path, capsys):
     # the nominal draw: the same offsets and power as from the pair, and no ripple figure
     idle_case(tmp_path, 2e-3, -4e-3, 0.05e-3, 0.2e-3)
     paired = figures_of(capsys, ["idle", "--dir", str(tmp_path)])
-    os.remove(tmp_path / "ripple" / "idle.dat")
+    os.remove(tmp_path / "lo" / "idle_ripple.dat")
     alone = figures_of(capsys, ["idle_quiet", "--dir", str(tmp_path)])
     assert "ripple_rejection_db" not in alone
     assert alone["residual_offset_mv"] == paired["residual_offset_mv"]
     assert alone["power_mw"] == paired["power_mw"]
 
 
-def test_idle_without_the_rippled_run_fails(tmp_path, capsys):
+def test_idle_without_the_rippled_phase_fails(tmp_path, capsys):
     idle_case(tmp_path, 1e-3, 1e-3, 0.05e-3, 0.05e-3)
-    os.remove(tmp_path / "ripple" / "idle.dat")
+    os.remove(tmp_path / "lo" / "idle_ripple.dat")
     assert measure.main(["idle", "--dir", str(tmp_path)]) == 1
-    assert "ripple/idle.dat" in capsys.readouterr().err
+    assert "lo/idle_ripple.dat" in capsys.readouterr().err
 
 
 # refits: a figure must not follow its baseline order or window
 
 def test_ripple_holds_with_the_baseline_order_and_a_later_window(tmp_path):
     # 70 uV of ripple for 10 mV is 43.1 dB, 3.1 dB above the 40 dB limit: a tenth of it is 0.31 dB
-    idle_case(tmp_path, 1e-3, -2e-3, 0.07e-3, 0.07e-3, window=(11.05e-6, 11.55e-6))
-    tables = {name: measure.read_table(tmp_path / f"{name}.dat") for name in ("quiet/idle", "ripple/idle")}
-    params = measure.read_params(tmp_path / "quiet" / "idle.params")
+    idle_case(tmp_path, 1e-3, -2e-3, 0.07e-3, 0.07e-3)
+    tables, params = idle_tables(tmp_path)
     changes = [change for name, _, _, change in measure.refit(measure.idle, tables, params)
                if name == "ripple_rejection_db"]
     assert len(changes) == 6
