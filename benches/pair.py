@@ -24,6 +24,7 @@ import measure
 STANDARD = {"SEED", "CAP", "HBT", "VDD", "DIR", "CORNER", "HEADER", "PROCESS", "TEMP", "RES", "NETLIST"}
 FAILURE = re.compile(r"^\s*(error|fatal)\b|can not be reused|mismatched XSPICE|unable to open", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+INTERNAL = re.compile(r"#[a-z]+\)$")
 COST = re.compile(r"^Total iterations = (\d+)\s*\nTransient analysis time = (\S+)\s*$", re.MULTILINE)
 
 LOGIC = os.path.join("build", "rtl", "gyrelle_cal.vvp")
@@ -96,8 +97,10 @@ def cost(output, count):
 def read_state(path, time):
     """Node voltages at the last point of an ngspice binary raw file, which must be at `time`.
 
-    Device-internal nodes (names with #) and currents are left out: the LO deck's operating
-    point finds the internal nodes from the clamped circuit nodes.
+    Currents and device-internal nodes (m.NAME#body and the like) are left out: the LO deck's
+    operating point finds the internal nodes from the clamped circuit nodes. Magic names the
+    extracted core's unlabelled nodes with a trailing # (a_530_1160#), and those are circuit
+    nodes: the switches' floating middle nodes among them have no DC path and must be set.
     """
     try:
         with open(path, "rb") as handle:
@@ -133,7 +136,7 @@ def read_state(path, time):
         raise measure.MeasurementError(f"{path}: a value at the last point is not finite")
     state = {}
     for (_, _, name, kind), value in zip(names, last):
-        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+        if kind == "voltage" and name.startswith("v(") and not INTERNAL.search(name):
             state[name[2:-1]] = float(value)
     if not state:
         raise measure.MeasurementError(f"{path}: no node voltage")

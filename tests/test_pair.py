@@ -38,7 +38,7 @@ def write_raw(path, names, rows):
 def state_file(path, end=T_LO, levels=LEVELS, outputs=OUTPUTS):
     nodes = {f"xdut.xcal.{name}_a": level * VDD for name, level in levels.items()}
     nodes.update(outputs)
-    nodes.update({"supply": VDD, "vdd": 1.79, "xdut.bb_ip": 0.41})
+    nodes.update({"supply": VDD, "vdd": 1.79, "xdut.bb_ip": 0.41, "xdut.xswitch.a_530_1160#": 0.37})
     names = [("time", "time")] + [(f"v({name})", "voltage") for name in nodes]
     names += [("v(m.xdut.xtia_i.m1#body)", "voltage"), ("i(vsupply)", "current")]
     last = [end] + list(nodes.values()) + [0.2, -0.01]
@@ -112,8 +112,9 @@ def test_the_lo_deck_holds_the_calibrated_levels_and_starts_from_the_state(bench
         assert f".param held_{name}={level}\n" in text
     conditions = open(os.path.join(os.environ["SIGNOFF_DIR"], "lo", "state.ic")).read()
     assert ".ic v(outip)=0.6004\n" in conditions and ".ic v(xdut.bb_ip)=0.41\n" in conditions
+    assert ".ic v(xdut.xswitch.a_530_1160#)=0.37\n" in conditions
     # no clamp on a node that a source drives, and none on a device's internal node
-    assert "supply)" not in conditions and "dac_i5_a" not in conditions and "#" not in conditions
+    assert "supply)" not in conditions and "dac_i5_a" not in conditions and "#body" not in conditions
     # the calibration's waveforms are not kept
     assert not os.path.exists(os.path.join(os.environ["SIGNOFF_DIR"], "calibration", "state.raw"))
 
@@ -203,7 +204,9 @@ def test_state_is_the_node_voltages_at_the_last_point(tmp_path):
     state = pair.read_state(tmp_path / "state.raw", T_LO)
     assert state["outip"] == 0.6004 and state["xdut.bb_ip"] == 0.41
     assert state["xdut.xcal.lo_en_a"] == VDD
-    assert not any("#" in name for name in state) and "vsupply" not in str(state)
+    # a node of the extracted core, not a device's own
+    assert state["xdut.xswitch.a_530_1160#"] == 0.37
+    assert not any(name.endswith("body") for name in state) and "vsupply" not in str(state)
 
 
 def test_missing_truncated_or_garbled_state_fails(tmp_path):
