@@ -41,10 +41,19 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def deck_step_ps():
+    """The grid step that the LO deck takes by default, in ps."""
+    match = re.search(r"\bgrid_step=([0-9.]+)p\b", open("benches/idle_lo.sp").read())
+    if not match:
+        raise measure.MeasurementError("benches/idle_lo.sp sets no grid_step in ps")
+    return float(match.group(1))
+
+
 def variants(step_ps):
-    """(name, grid step, ripple) of each LO run, cheapest first."""
-    return [(f"{step_ps:g}ps_10mv", step_ps, 10), (f"{step_ps / 2:g}ps_10mv", step_ps / 2, 10),
-            (f"{step_ps:g}ps_5mv", step_ps, 5), (f"{step_ps:g}ps_20mv", step_ps, 20),
+    """(name, grid step, ripple) of each LO run: the ripple levels first, since they are cheap
+    and a grid that is not linear needs no finer runs."""
+    return [(f"{step_ps:g}ps_10mv", step_ps, 10), (f"{step_ps:g}ps_5mv", step_ps, 5),
+            (f"{step_ps:g}ps_20mv", step_ps, 20), (f"{step_ps / 2:g}ps_10mv", step_ps / 2, 10),
             (f"{step_ps / 4:g}ps_10mv", step_ps / 4, 10)]
 
 
@@ -75,7 +84,7 @@ def main():
     environment = os.environ
     run_dir, header, netlist = (environment[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST"))
     corner = environment["SIGNOFF_CORNER"]
-    step_ps = float(environment.get("SIGNOFF_GRID_STEP_PS", "14"))
+    step_ps = float(environment.get("SIGNOFF_GRID_STEP_PS") or deck_step_ps())
     sample = SAMPLES[corner]
     header = mismatch_header(header, run_dir, sample)
     print(f"sample = {sample}")
