@@ -1,4 +1,4 @@
-Gyrelle receiver idle, port terminated: calibration, then the LO running with 10 mV of supply ripple at 2 MHz
+Gyrelle receiver idle, port terminated: reset and calibration up to the LO start, then every node's voltage
 
 .include $ROOT/circuits/gyrelle_rx.spice
 .include $ROOT/circuits/gyrelle_cal.spice
@@ -11,14 +11,14 @@ Gyrelle receiver idle, port terminated: calibration, then the LO running with 10
 * 1e-5 gave the same codes, times and offsets with a fifth more iterations.
 .option reltol=1e-4
 
-.param f_lo=450e6 t_release=5u t_lo=10.85u t_settle=0.1u t_window=0.5u t_extra=0
-.param ripple=10m f_ripple=2e6
+* The LO phase (idle_lo.sp) restarts from the state at t_lo, so the ripple
+* stays off here.
+.param f_lo=450e6 t_release=5u t_lo=10.85u
+.param ripple=0 f_ripple=2e6
 
 .csparam t_release={t_release}
 .csparam t_lo={t_lo}
-.csparam f_ripple={f_ripple}
-.csparam window_start={t_lo+t_settle}
-.csparam window_stop={t_lo+t_settle+t_window}
+.csparam level={vdd}
 
 * terminated port
 rport_p rfp 0 50
@@ -26,28 +26,22 @@ rport_n rfn 0 50
 
 * The maximum step binds only while the LO is held, where 2 ns cost a fifth
 * more iterations and moved no trim code, time or offset.
-.tran 100p {t_lo+t_settle+t_window+t_extra} 0 10n
+.tran 100p {t_lo} 0 10n
 
 .control
 set num_threads=1
-save v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn) v(cal_done) v(xdut.strobe)
-+ v(xdut.dac_i5) v(xdut.dac_i4) v(xdut.dac_i3) v(xdut.dac_i2) v(xdut.dac_i1) v(xdut.dac_i0)
-+ v(xdut.dac_q5) v(xdut.dac_q4) v(xdut.dac_q3) v(xdut.dac_q2) v(xdut.dac_q1) v(xdut.dac_q0)
-
-* The LO runs at the default reltol and at twice the default trtol, which
-* costs a third less. With the logic's XSPICE devices present, ngspice sets
-* trtol from xtrtol whenever an analysis starts or resumes. The stop is
-* deleted before resuming, since its condition stays true.
-stop when time > $&t_lo
+save all
 run
-rusage totiter > idle.iterations
-let lo_start_time = time[length(time) - 1]
-option reltol=1e-3
-set xtrtol=14
-delete all
-resume
-rusage totiter >> idle.iterations
-let end_time = time[length(time) - 1]
+rusage totiter trantime
+
+* Every vector, of which pair.py keeps the node voltages at the last point as
+* the state at t_lo. Written before any other vector is made, so that all have
+* the run's length.
+set filetype=binary
+write state.raw
+echo "t_lo $&t_lo" > calibration.params
+echo "vdd $&level" >> calibration.params
+
 let half = v(vdd)[0] / 2
 
 * offset at mid code and the common mode, at the first strobe and once settled
@@ -82,7 +76,7 @@ echo "release_common_mode_v = $&release_common_q"
 echo "release_common_mode_error_mv = $&release_common_i_mv"
 echo "release_common_mode_error_mv = $&release_common_q_mv"
 
-* trim codes at the end
+* trim codes at t_lo
 let last = length(time) - 1
 let code_i = 32*(v(xdut.dac_i5)[last] gt half) + 16*(v(xdut.dac_i4)[last] gt half) + 8*(v(xdut.dac_i3)[last] gt half)
 let code_i = code_i + 4*(v(xdut.dac_i2)[last] gt half) + 2*(v(xdut.dac_i1)[last] gt half) + (v(xdut.dac_i0)[last] gt half)
@@ -95,15 +89,6 @@ let calibration_time_us = (cal_done_at - t_release) * 1e6
 echo "calibration_time_us = $&calibration_time_us"
 let calibrated_margin_us = (t_lo - cal_done_at) * 1e6
 echo "calibrated_margin_us = $&calibrated_margin_us"
-
-set wr_singlescale
-set wr_vecnames
-wrdata idle.dat v(supply) v(vdd) i(vsupply) v(outip) v(outin) v(outqp) v(outqn)
-echo "f_ripple $&f_ripple" > idle.params
-echo "window_start $&window_start" >> idle.params
-echo "window_stop $&window_stop" >> idle.params
-echo "lo_start_time $&lo_start_time" >> idle.params
-echo "end_time $&end_time" >> idle.params
 .endc
 
 .end
