@@ -14,7 +14,7 @@ Gyrelle receiver idle, LO phase: restarted from the state at the LO start, quiet
 
 * Time starts again at the LO start, so CLK2X and the ripple start at 0.
 * ripple_on is the rippled phase's amplitude.
-.param f_lo=450e6 t_release=5u t_lo=0 t_settle=0.1u t_window=0.5u t_extra=0 grid_step=10p
+.param f_lo=450e6 t_release=5u t_lo=0 t_settle=0.1u t_window=0.5u t_extra=0 grid_step=14p
 .param ripple=0 ripple_on=10m f_ripple=2e6 rippled_phase=1
 
 .csparam level={vdd}
