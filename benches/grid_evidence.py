@@ -7,6 +7,7 @@ when the output tone agrees within 10 uV with the finer grids and scales with th
 within 10%.
 """
 
+import concurrent.futures
 import os
 import re
 import resource
@@ -17,8 +18,8 @@ import numpy as np
 import measure
 import pair
 
-# the worst draws of the CI run of commit a05a4ff at each corner
-SAMPLES = {"tt": 5, "ss_cold": 1, "ff_hot": 2}
+# the worst draws of each corner in the CI run of commit dbb6d3a (supply rejection)
+SAMPLES = {"tt": 4, "ss_cold": 1, "ff_hot": 3}
 AGREEMENT_UV = 10.0
 LINEARITY = 0.1
 
@@ -50,8 +51,7 @@ def deck_step_ps():
 
 
 def variants(step_ps):
-    """(name, grid step, ripple) of each LO run: the ripple levels first, since they are cheap
-    and a grid that is not linear needs no finer runs."""
+    """(name, grid step, ripple) of each LO run."""
     return [(f"{step_ps:g}ps_10mv", step_ps, 10), (f"{step_ps:g}ps_5mv", step_ps, 5),
             (f"{step_ps:g}ps_20mv", step_ps, 20), (f"{step_ps / 2:g}ps_10mv", step_ps / 2, 10),
             (f"{step_ps / 4:g}ps_10mv", step_ps / 4, 10)]
@@ -80,6 +80,33 @@ def checks(tones, step_ps):
     return results
 
 
+def lo_run(job):
+    """One LO pair from the calibrated state: its name, the lines to print and the tones, or None
+    for the tones of a run that failed."""
+    name, step, ripple, run_dir, header, netlist, state, levels = job
+    started = cpu_minutes()
+    overrides = {"grid_step": f"{step:g}p", "ripple_on": f"{ripple}m", "rippled_phase": 1}
+    try:
+        tables, costs = pair.lo_phases("idle", os.path.join(run_dir, name), header, netlist, state, levels,
+                                        overrides)
+        params = measure.read_params(os.path.join(run_dir, name, "idle.params"))
+        tables = {f"lo/idle_{phase}": table for phase, table in tables.items()}
+        tones, supply = measure.ripple_tones(tables, params)
+    except (OSError, measure.MeasurementError) as error:
+        return name, [f"{name}: {error}"], None
+    printed = []
+    for channel, tone in zip("iq", tones):
+        printed.append(f"tone_{channel}_uv_{name} = {abs(tone) * 1e6:.4g}")
+        printed.append(f"tone_{channel}_deg_{name} = {np.degrees(np.angle(tone)):.4g}")
+    printed.append(f"supply_mv_{name} = {abs(supply) * 1e3:.5g}")
+    printed.append(f"points_{name} = {tables['lo/idle_quiet']['time'].size}")
+    for phase, (iterations, seconds) in costs.items():
+        printed.append(f"{phase}_iterations_{name} = {iterations}")
+        printed.append(f"{phase}_seconds_{name} = {seconds:.1f}")
+    printed.append(f"cpu_minutes_{name} = {cpu_minutes() - started:.2f}")
+    return name, printed, tones
+
+
 def main():
     environment = os.environ
     run_dir, header, netlist = (environment[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST"))
@@ -97,28 +124,19 @@ def main():
     print(f"calibration_iterations = {count}")
     print(f"calibration_cpu_minutes = {cpu_minutes() - started:.2f}")
 
+    # The LO runs go side by side, one ngspice thread each (one after another, the quarter
+    # step alone takes over an hour), and each prints as it ends.
+    runs = variants(step_ps)
     tones = {}
-    for name, step, ripple in variants(step_ps):
-        started = cpu_minutes()
-        overrides = {"grid_step": f"{step:g}p", "ripple_on": f"{ripple}m", "rippled_phase": 1}
-        try:
-            tables, costs = pair.lo_phases("idle", os.path.join(run_dir, name), header, netlist, state, levels,
-                                            overrides)
-            params = measure.read_params(os.path.join(run_dir, name, "idle.params"))
-            tables = {f"lo/idle_{phase}": table for phase, table in tables.items()}
-            tones[name], supply = measure.ripple_tones(tables, params)
-        except (OSError, measure.MeasurementError) as error:
-            print(f"{name}: {error}", file=sys.stderr)
-            continue
-        for channel, tone in zip("iq", tones[name]):
-            print(f"tone_{channel}_uv_{name} = {abs(tone) * 1e6:.4g}")
-            print(f"tone_{channel}_deg_{name} = {np.degrees(np.angle(tone)):.4g}")
-        print(f"supply_mv_{name} = {abs(supply) * 1e3:.5g}")
-        print(f"points_{name} = {tables['lo/idle_quiet']['time'].size}")
-        for phase, (iterations, seconds) in costs.items():
-            print(f"{phase}_iterations_{name} = {iterations}")
-            print(f"{phase}_seconds_{name} = {seconds:.1f}")
-        print(f"cpu_minutes_{name} = {cpu_minutes() - started:.2f}")
+    with concurrent.futures.ProcessPoolExecutor(len(runs)) as pool:
+        pending = [pool.submit(lo_run, (name, step, ripple, run_dir, header, netlist, state, levels))
+                   for name, step, ripple in runs]
+        for done in concurrent.futures.as_completed(pending):
+            name, printed, tone = done.result()
+            for line in printed:
+                print(line, file=sys.stderr if tone is None else sys.stdout, flush=True)
+            if tone is not None:
+                tones[name] = tone
 
     accepted = True
     for name, value, passed in checks(tones, step_ps):

@@ -16,11 +16,12 @@ supply that the digital core also uses, and holds a 1 dB blocking point of
 Features:
 
 - 450 MHz LO (300 to 450 MHz), 22 dB conversion gain to each baseband output
-- passive 4-path filtering ahead of the TIAs, with 28.8 dB or more of
+- passive 4-path filtering ahead of the TIAs, with 28.7 dB or more of
   rejection 40 MHz from the LO
 - 0.3 dB or less of gain drop for a -3 dBm blocker 40 MHz away
-- offset calibration at every reset in 5.55 us, to within 3.2 mV
-- 15.7 mW from one 1.62 to 1.98 V supply at tt
+- offset calibration at every reset in 5.55 us, to within 2.5 mV
+- 51 dB or more of rejection of supply ripple at 2 MHz
+- 15.5 mW from one 1.62 to 1.98 V supply at tt
 
 .. code-block:: text
 
@@ -83,20 +84,21 @@ corner in the same run.
 
 .. include:: characteristics.rst
 
-Two rows are not met. The supply rejection misses the specification's
-40 dB in 10 of its 30 draws (34.3 dB at worst, tt seed 5). It is measured
-as the difference of a quiet and a rippled run of one draw, and at the
-tolerance that CI can afford the two runs' different steps leave a tone of
-up to about 200 uV at the outputs. Every draw under 40 dB, run again with
-the LO at reltol 1e-4 and xtrtol 7, reads 49.7 to 60.4 dB. The design notes
-give the attempts and these runs.
-The noise figure, a stretch row, is an estimate of 17.7 to 18.5 dB from
-``.noise`` against 12 dB, set by Rin's thermal noise. The blocker's gain
-drop is a small difference of two fitted gains, and it moved by 0.3 dB
-between two CI runs that differed only in the order of the extracted
-capacitors (0.30 dB at ss_cold in the run of commit 729edc8 and 0.002 dB
-in that of 851d9a3; 0.15 dB in the recorded run, whose blocker deck waits
-less), so its figures are good to about 0.3 dB.
+One row is not met: the noise figure, a stretch row, is an estimate of
+17.7 to 18.5 dB from ``.noise`` against 12 dB, set by Rin's thermal noise.
+The supply rejection is measured on the difference of a quiet and a
+rippled LO phase of one draw, both restarted from the state at the end of
+its calibration and taken on one fixed 14 ps time grid, so that the
+simulator's errors cancel. On the draws where the grid was checked against
+finer grids and other ripple levels (design notes, Supply rejection), what
+is left of them is up to about 12 uV at the outputs for 10 mV of ripple,
+so a figure near 51 dB is good to about 3 to 5 dB, and every one of the
+30 draws is at least 11 dB inside the limit. The blocker's gain drop is a
+small difference of two fitted gains, and it moved by 0.3 dB between two
+CI runs that differed only in the order of the extracted capacitors (0.30
+dB at ss_cold in the run of commit 729edc8 and 0.002 dB in that of
+851d9a3; 0.21 dB in the recorded run), so its figures are good to about
+0.3 dB.
 
 Calibration
 -----------
@@ -139,9 +141,9 @@ OOB B1dB at 40 MHz is an upper bound, and the transistor points are the
 figures to design with. The residual-offset histogram draws the DAC's
 mid-code DNL and the comparator offset from their measured spreads and adds
 the offset that the running LO leaves in the first microsecond, taken from
-the channel that moves more (-3.4 mV on I at tt in the recorded run). Its
-99.9% point is 5.0 mV at tt (7.2 mV at ss_cold, where the shift is -5.5 mV),
-above the 3.1 mV worst of the transistor runs, so the histogram is a
+the channel that moves more (-3.0 mV at tt in the recorded run). Its
+99.9% point is 4.6 mV at tt (5.7 mV at ff_hot, where the shift is -4.2 mV),
+above the 2.5 mV worst of the transistor runs, so the histogram is a
 conservative bound.
 
 .. image:: model_gain.png
@@ -156,9 +158,9 @@ Layout
 The drawn core, gyrelle_switch_bank, holds the last LO inverter of each
 phase, the 16 AND-gate switches, the four 145 pF path capacitors as an
 interleaved common-centroid array, the RF coupling capacitors and bias
-resistors, and the four short_bb switches. It is drawn by one Magic script
-from the PDK's device generators, measures 472,290 um2 (about 546 by
-865 um), passes the PDK's KLayout DRC deck and Magic's full rules with no
+resistors, the four short_bb switches and 515 pF of MOS decoupling beside
+the last stage. It is drawn by one Magic script from the PDK's device
+generators, measures 557,470 um2 (about 546 by 1021 um), passes the PDK's KLayout DRC deck and Magic's full rules with no
 error, and matches its schematic in netgen LVS.
 
 .. image:: gyrelle_switch_bank.png

@@ -256,12 +256,14 @@ key in ``signoff/pending`` where the part is not built yet.
      - serious
      - The idle bench calibrates once, writes every node at the LO start,
        and runs the quiet and the rippled LO phase from that state in one
-       process on one fixed grid, failing if their time points differ. The
-       grid is accepted by halving and quartering the step on the three
-       worst draws and by 5, 10 and 20 mV of ripple.
-     - ``supply_rejection`` (``idle``) on 30 values, ``make
-       grid-evidence`` with its runs in the design notes, pytest cases of
-       the pair
+       process on one fixed 14 ps grid, failing if their time points
+       differ. The grid was judged by halving and quartering the step on
+       the three worst draws and by 5, 10 and 20 mV of ripple; it does not
+       pass every one of those tests, and the design notes give the floor
+       that is left (about 12 uV for 10 mV, against a 100 uV limit).
+     - ``supply_rejection`` (``idle``) on 30 values (51.3 to 60.8 dB in
+       the CI run of commit dbb6d3a), ``make grid-evidence`` with its runs
+       in the design notes, pytest cases of the pair
    * - R23
      - The receiver had no decoupling. The LO edges drew 4.9 to 33.6 mA from
        the pin (quiet idle run at tt) and moved the shared supply by 19 mV
@@ -279,7 +281,10 @@ key in ``signoff/pending`` where the part is not built yet.
      - Every whole-receiver run is priced in Newton iterations a
        microsecond of running LO, the pair calibrates once, the calibration
        runs at reltol 1e-4 with a 10 ns maximum step, and the band-2 and
-       trim runs that the plan lists outside CI stay outside it.
+       trim runs that the plan lists outside CI stay outside it. Not
+       closed: the CI run of commit dbb6d3a took 87.6 minutes and 578
+       CPU-minutes, since the fixed-grid pair costs more than the adaptive
+       run it replaced and bypass moves the figures.
      - the CPU minutes that ``.ci/run`` prints, the minutes of each bench
        in the design notes
    * - R25

@@ -188,6 +188,12 @@ Local decoupling
    after them in the netlist (the switch bank, bias, TIAs, DACs and
    comparators), so every seeded figure is a new draw, not a shifted one.
 
+   ``lo_path`` and ``core`` measure the pair resistance on a second
+   drawn bank, whose own 515 pF then sits on the same vdd, so both take
+   their edges with about 1.5 nF on the supply instead of 1 nF. The first
+   nanofarad moved the edges by under 1 ps (table above), so the probe
+   bank's share was left in and not run apart.
+
 Baseband
 --------
 
@@ -782,6 +788,118 @@ The worst seeds at a tighter tolerance
    both ways against the shared supply (34.5 to 58.2 dB), so at that
    tolerance they cannot tell where the ripple enters.
 
+Attempt 5, the pair on one fixed time grid
+   ``idle`` (``benches/pair.py``) now calibrates with the co-simulated
+   logic up to the LO start and writes every node voltage there. A second
+   ngspice process holds the logic's outputs at their calibrated levels at
+   the inputs of the same kit buffers (``benches/gyrelle_cal_held.spice``),
+   starts from that state and runs the quiet and then the rippled LO phase,
+   with ``alterparam`` and ``reset`` between them, so both phases share the
+   draw. The state enters as ``.ic`` on every circuit node without
+   ``uic``: the operating point is solved with those nodes clamped, which
+   sets the devices' internal nodes that the state leaves out, and the
+   bench fails if an output starts more than 1 uV from its stored value.
+   Both phases take every step at the ``.tran`` maximum step with trtol at
+   1e6, so no step is cut; the bench fails if their time points differ
+   anywhere and prints the step and the point count. ``snsave`` and
+   ``snload`` were not tried. A second quiet phase after ``reset`` gave
+   the first one's waveforms bit for bit over 0.2 us (55,768 iterations
+   each, ss_cold seed 1), so the restart and the reset add nothing of
+   their own.
+
+   ``make grid-evidence`` judged the grid on the three worst draws of the
+   CI run of commit a05a4ff (tt seed 5, ss_cold seed 1, ff_hot seed 2),
+   with the netlists of the grid work before the decoupling (commit
+   b13a815): each draw calibrated once, then pairs at the step, at finer
+   steps with 10 mV and at the step with 5 and 20 mV. Tones are I and Q in
+   uV, scaled to 10 mV of ripple:
+
+   ==============  ============  ==============  =============
+   pair            tt seed 5     ss_cold seed 1  ff_hot seed 2
+   ==============  ============  ==============  =============
+   14 ps, 10 mV    18.0, 19.4    21.4, 8.9       16.6, 10.3
+   14 ps, 5 mV     18.2, 21.1    37.7, 25.9      16.8, 10.9
+   14 ps, 20 mV    17.8, 16.8    17.9, 12.4      16.5, 10.7
+   10 ps, 10 mV    16.7, 14.9    14.6, 11.3      15.8, 12.9
+   10 ps, 5 mV     16.3, 14.8    23.8, 8.4       16.2, 12.8
+   10 ps, 20 mV    17.3, 15.6    16.1, 10.9      15.7, 13.2
+   7 ps, 10 mV     17.3, 15.9    16.6, 11.0      15.7, 13.3
+   ==============  ============  ==============  =============
+
+   As phasors, the 14 ps tones differ from the 7 ps ones by 0.9 and 4.9 uV
+   (tt), 10.4 and 4.3 uV (ss_cold) and 2.3 and 6.2 uV (ff_hot), and the
+   10 ps tones from the 7 ps ones by 2.6 uV at most. Against the tone at
+   10 mV, 5 mV moved the magnitudes by +76% and +192% at ss_cold on the
+   14 ps grid and by +63% and -26% on the 10 ps grid; 20 mV moved them by
+   +10.3% (ss_cold, I) and by 5% or less elsewhere on the 10 ps grid, and by
+   -13% (tt, Q), -16% and +40% (ss_cold) on the 14 ps grid; every other
+   level was within 9%. So neither grid passes the acceptance in full:
+   14 ps misses the 10 uV agreement with 7 ps by 0.4 uV on ss_cold I and
+   the 10% linearity at tt and ss_cold, and 10 ps misses the linearity on
+   ss_cold,
+   where the floor is about 6 uV (12 uV for 10 mV) beside a tone of 15 to
+   20 uV. The quarter steps (3.5 and 2.5 ps) were not run, and the 5 ps
+   pair of the 10 ps evidence was stopped after its quiet phase at tt
+   (394,317 iterations, 25 minutes). A phase took 167,000 to 173,000
+   iterations on the 14 ps grid (42,865 points), 219,000 to 228,000 on
+   the 10 ps grid (60,008) and 295,000 to 304,000 on the 7 ps grid
+   (85,723), and a pair 15.1 to 21.1, 22.1 to 30.3 and 30.0 to 31.4
+   CPU-minutes, three or more runs sharing the machine; each calibration
+   took 31,600 to 33,500 iterations and 1.9 to 2.5 CPU-minutes.
+
+   Hand copies of the LO deck of ss_cold seed 1 on the 14 ps grid, from
+   the state of its evidence run, looked for what sets the floor. Tones
+   are beside 16.6 uV at 93 degrees and 11.0 uV at -16 degrees on the
+   7 ps grid.
+
+   - At reltol 1e-4 the quiet phase took 176,092 iterations against
+     167,376 at 1e-3, and 5 mV gave 38.1 uV (I, for 10 mV) against
+     37.7 uV, so the floor is not the Newton tolerance.
+   - Damped integration did not remove it: trapezoidal with xmu 0.3 gave
+     32.0 uV at 5 mV, and gear on a 20 ps grid 72.1 uV.
+   - A step of exactly 1/80 of the CLK2X period (13.89 ps), which puts the
+     LO edges at the same place on the grid every cycle, gave 148 uV at
+     5 mV and 25.7 uV at 10 mV. A step of 1/79.618 of it, whose edges walk
+     over the grid as evenly as any, gave 68 uV at 5 mV.
+
+   Averaged over each LO period, the difference of two 14 ps phases
+   carries 20 to 40 uV (for 10 mV) of content at 5 to 8 MHz beside the
+   ripple tone, and its shape changes from one ripple level to the next,
+   where the 7 ps difference is a clean 2 MHz sine. The floor is made at
+   the LO edges on a grid too coarse for them and does not scale with the
+   ripple, so the 5 mV level shows it first.
+
+   With the decoupling (commit dbb6d3a), the ``exp`` copy of the LO phase
+   (a scratch script outside the project that runs the bench's functions
+   with extra options) gave on ss_cold seed 1 at 14 ps 27.1 uV at 22
+   degrees and 13.4 uV at -14 degrees for 10 mV, and 22.5 and 18.9 uV
+   (scaled to 10 mV) for 5 mV, 9.0 and 15.7 uV apart as phasors. reltol
+   3e-3 and 1e-2 moved the 10 mV tones by under 1 uV and cut the
+   iterations of a phase by 3% and 7% (160,880 and 155,297 against
+   166,378), and abstol 1e-9 moved neither, so the LO phase keeps the
+   default tolerances. A phase ran at 2.2 to 2.9 ms an iteration with six
+   such runs side by side. On the same phases, a fit over half a ripple
+   cycle (0.1 to 0.35 us, which would let each phase stop at 0.35 us)
+   gave 20.7 and 11.4 uV at 10 mV but 43.1 and 65.6 uV at 5 mV, so the
+   window stays one cycle; and the quiet phase alone carries 14 and 43 uV
+   at 2 MHz (straight-line baseline) from the LO's start, so a rippled
+   phase alone cannot stand in for the pair.
+
+   The CI run of commit 6223023 (the project's own CI, 10 ps grid) met the
+   row on all 30 values, and signoff then failed the pending row itself
+   ("nothing fails under the pending row"); that run took 101 wall
+   minutes and 701 CPU-minutes for the two signoff runs. The bench now
+   takes the 14 ps grid, which costs about three quarters of the 10 ps
+   pair: its floor on every judged draw is within about 12 uV (for 10 mV)
+   of the finest pair, a tenth of the 100 uV tone that the limit allows,
+   and the 10 ps grid fails the same linearity test on the same draw. The
+   acceptance asked for is therefore not shown for the grid in CI, and
+   the tone it gives is trusted to about 12 uV for 10 mV: a 27 uV tone,
+   51 dB, could read anywhere from about 48 to 56 dB. In the CI run of commit dbb6d3a
+   on the 14 ps grid the 30 values read 51.3 to 60.8 dB (ss_cold seed 1
+   the lowest, 27.1 uV on I, as in the copy above), so the row is met
+   and off the pending list.
+
 Model
 -----
 
@@ -1048,6 +1166,21 @@ Co-simulated logic cannot run twice in one ngspice
    offset and the codes agree to every printed digit). The script fails
    on an ngspice error, on that Icarus message and on a missing table.
 
+Compiled logic under a path with capitals
+   ngspice lowercases the whole deck, the path that d_cosim's sim_args
+   gives Icarus included, so an idle run in a clone under a folder such as
+   Projects/ failed with "Unable to open input file" and then
+   "mismatched XSPICE/co-simulator input counts: 4/0". ``pair.py`` now
+   copies ``build/rtl/gyrelle_cal.vvp`` into the calibration's run folder
+   as ``gyrelle_cal.vvp`` and gives d_cosim that bare name, since ngspice
+   runs in that folder; a pytest case checks the name it writes for a
+   project path with capitals. A clone of commit 6223023 under
+   /tmp/Gyrelle/Clone ran ``idle`` at tt (``signoff sim``, nominal draw,
+   10 ps grid): trim codes 31 and 31, calibration time 5.5516 us,
+   residual offsets 1.049 and 2.271 mV, power 15.54 mW and pin current
+   ratio 1.226, with 17,291 iterations and 51.7 s for the calibration and
+   225,154 iterations and 552 s for the quiet phase.
+
 Simulation time
 ---------------
 
@@ -1192,7 +1325,11 @@ Comparator decisions at the default reltol
    starts at reltol 1e-5 (35,000 iterations against 25,000) and then
    return to 1e-3 (the LO's iteration rate was the same afterwards), and
    ``cosim`` runs at 1e-5 throughout. Residual offsets from runs before
-   this change may carry a code of numerical error.
+   this change may carry a code of numerical error. The receiver and idle
+   decks later moved their calibration to reltol 1e-4 with a 10 ns
+   maximum step, which kept every code on the draws tried (see
+   "Calibration at reltol 1e-4, second trial"); the blocker and ``cosim``
+   keep 1e-5.
 
 Minutes of each bench, second cut
    Wall minutes of each run in the CI ``signoff run`` of commit 729edc8 on
@@ -1628,6 +1765,60 @@ Cost of the decoupling, and bypass again
    Bypass decides for each device from how far its terminals moved, so in
    a quiet and rippled pair it can skip different evaluations in the two
    runs. The pair was not run with it.
+
+Minutes of each bench, fifth cut
+   Wall minutes of each run in the CI ``signoff run`` of commit dbb6d3a
+   on a clean clone with an empty HOME (``idle`` on the 14 ps grid, the
+   decoupling drawn), from the times of its files, the two configurations
+   side by side as before. The whole ``.ci/run`` took 87.6 minutes, over
+   the 60 allowed, and the signoff runs used 578 CPU-minutes (``gyrelle``
+   82.9 wall and 548.5 CPU minutes, ``gyrelle_core`` 20.9 and 29.7),
+   against the aim of 240. The iterations are the counts that the benches
+   print, for ``idle`` those of one LO phase.
+
+   ==========  ====  ===============  =============  ============================
+   bench       runs  minutes per run  total minutes  iterations a us of LO
+   ==========  ====  ===============  =============  ============================
+   idle        18    9.5 to 20.6      318            276,700 to 285,000 a phase
+   blocker     3     29.1 to 35.2     97             190,200 to 236,000, and
+                                                     237,600 to 287,600 blocked
+   receiver    8     9.6 to 15.6      94             143,700 to 187,300
+   model       3     7.5 to 8.7       25             whole run 95,781 to 129,211
+   flow        1     4.7              4.7
+   lo_hold     3     1.2 to 1.4       4.0
+   dac         8     0.3 to 0.4       2.9
+   comparator  9     0.3 to 0.4       2.9
+   lo_path     3     0.5              1.6
+   cosim       1     0.9              0.9
+   others      16    under 0.2        1.4
+   ==========  ====  ===============  =============  ============================
+
+   A seeded ``idle`` run is a calibration (16,983 to 18,413 iterations,
+   61 to 89 s) and two LO phases of 166,015 to 171,085 iterations each;
+   the nominal draws run the quiet phase alone. The fixed grid takes
+   277,000 to 285,000 iterations a microsecond, against 138,000 to 186,000
+   for the adaptive quiet run that it replaced, and each seed runs two
+   phases, so ``idle`` is 58% of the bench minutes. An iteration took 3.0
+   to 3.8 ms in the quiet phases and 2.5 to 3.2 ms in the rippled ones
+   with the eight cores full, against 2.45 ms for an idle run alone (the
+   run under /tmp/Gyrelle, below). The CI run of commit 6223023 on the
+   10 ps grid (the project's own CI) took 101 wall minutes for the signoff
+   runs and 701 CPU-minutes.
+
+   The rest is serial: signoff extracted the drawn core for simulation
+   for 5.1 minutes before the first bench, and again for the planted
+   faults (5.9 minutes after the last bench), the Makefile's extraction
+   took 2.4 minutes and pytest about 1.5. With the decoupling the core's
+   GDS is 33 MB and the flattened copy that signoff extracts 176 MB; the
+   extraction was not timed before the decoupling. The receiver's five
+   seeds started last, 58 to 62 minutes into the benches, and ran their 10
+   to 11 minutes with little beside them.
+
+   Every whole-receiver run here is priced in the table above. To reach
+   60 minutes the check needs about a third less work, and bypass, a looser
+   Newton tolerance (reltol 1e-2 saved 7% of a phase's iterations) and
+   half-cycle windows (below and under Supply rejection) did not give it
+   without moving a figure, so the budget stays open.
 
 Crossed corners
 ---------------

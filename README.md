@@ -28,26 +28,27 @@ loads.
 
 ## Results
 
-Every figure below comes from the CI `signoff run` of commit a05a4ff (a clean
-clone, `.ci/run`, 66 minutes on eight cores and 472 CPU-minutes, both over
-their limits of 60 minutes and 240 CPU-minutes), at the three corners of the
-specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C, ff_hot 1.98 V 85 C) and,
-where the row asks, five mismatch seeds. The whole-receiver benches simulate
-the drawn core from its extracted capacitance and every other block from its
+Every figure below comes from the CI `signoff run` of commit dbb6d3a (a clean
+clone, `.ci/run` with an empty HOME, 87.6 minutes on eight cores and 578
+CPU-minutes, both over their limits of 60 minutes and 240 CPU-minutes), at
+the three corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C,
+ff_hot 1.98 V 85 C) and, where the row asks, five mismatch seeds. Both
+configurations ended SIGNOFF PASS. The whole-receiver benches simulate the
+drawn core from its extracted capacitance and every other block from its
 schematic, so each figure is marked extracted core, schematic or model. The
 datasheet (`doc/datasheet.rst`) gives the same run's figures with min, typ
 and max.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| conversion gain after calibration, I and Q | at least 20 dB | 21.91 dB (21.91 to 22.28) | ff_hot | extracted core | met |
-| 40 MHz rejection, I output | at least 20 dB | 28.8 dB (28.8 to 34.7) | ff_hot | extracted core | met |
-| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.15 dB (0.03 to 0.15) | ss_cold | extracted core | met |
-| residual offset, LO running | at most 6 mV | 3.13 mV | ss_cold, seed 4 | extracted core | met |
+| conversion gain after calibration, I and Q | at least 20 dB | 21.97 dB (21.97 to 22.29) | ff_hot | extracted core | met |
+| 40 MHz rejection, I output | at least 20 dB | 28.7 dB (28.7 to 34.8) | ff_hot | extracted core | met |
+| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.21 dB (0.14 to 0.21) | ss_cold | extracted core | met |
+| residual offset, LO running | at most 6 mV | 2.46 mV | tt, seed 2 | extracted core | met |
 | calibration time | at most 8 us | 5.55 us | ss_cold | extracted core | met |
-| supply rejection, 10 mV at 2 MHz | at least 40 dB | 34.3 dB (34.3 to 58.2; 20 of 30 met) | tt, seed 5 | extracted core | missed, open |
-| power at tt | at most 24 mW | 15.7 mW | tt | extracted core | met |
-| model gain less transistor gain | -1 to 1 dB | 0.40 dB (0.02 to 0.40) | ff_hot | model and extracted core | met |
+| supply rejection, 10 mV at 2 MHz | at least 40 dB | 51.3 dB (51.3 to 60.8, all 30 met) | ss_cold, seed 1 | extracted core | met |
+| power at tt | at most 24 mW | 15.5 mW | tt | extracted core | met |
+| model gain less transistor gain | -1 to 1 dB | 0.36 dB (-0.01 to 0.36) | ff_hot | model and extracted core | met |
 | logic testbench and reset test, failures | 0 | 0 (92 calibrations, 16 reset tests) | | RTL in Icarus | met |
 | routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 77.6 ns, 0.131 ns | slow and fast | OpenROAD on sky130hd | met |
 | TIA phase margin, differential and common-mode feedback | at least 45 deg | 98.1 and 68.0 deg | ss_cold, tt | schematic | met |
@@ -55,9 +56,10 @@ and max.
 | bias loops: references and bandgap | at least 45 deg | 80.1 and 68.0 deg | tt, ss_cold | schematic | met |
 | start-up current ratio | 0.9 to 1.1 | 1.085 (0.983 to 1.085) | ss_cold | extracted core | met |
 | noise figure, an estimate from .noise (stretch) | at most 12 dB | 18.5 dB | ss_cold | extracted core | missed |
-| image rejection under mismatch (stretch) | at least 30 dB | 34.3 dB | tt, seed 3 | extracted core | met |
+| image rejection under mismatch (stretch) | at least 30 dB | 40.2 dB | tt, seed 3 | extracted core | met |
 | switch pair resistance | at most 25 ohm | 15.3 ohm | ss_cold | extracted core | met |
-| slowest gate-line edge (lo_path, core_edges) | at most 80 ps | 71.3 and 71.6 ps | ss_cold | extracted core | met |
+| slowest gate-line edge (lo_path, core_edges) | at most 80 ps | 70.4 and 71.0 ps | ss_cold | extracted core | met |
+| supply pin current peak over its mean, LO running | at most 2 | 1.25 (1.19 to 1.25) | ff_hot | extracted core | met |
 | DAC step | 1.35 to 1.65 mV | 1.489 mV (1.489 to 1.509) | ss_cold | schematic | met |
 | DAC mid-code DNL under mismatch | within 0.5 LSB | -0.14 LSB | tt, seed 4 | schematic | met |
 | comparator offset sigma | at most 6 mV | 1.94 mV | tt, 6 seeds | schematic | met |
@@ -66,22 +68,25 @@ and max.
 
 The drawn core (`signoff/gyrelle_core.toml`, same run) passes the kit's
 KLayout DRC deck and Magic's full rules with no error, matches its schematic
-in LVS, and is 472,290 um2 (about 546 by 865 um). Its picture is
+in LVS, and is 557,470 um2 (about 546 by 1021 um), 515 pF of MOS decoupling
+beside the last LO stage included. Its picture is
 `doc/gyrelle_switch_bank.png`. All four planted faults are caught: a
 pre-driver enable tied high (`lo_held_in_reset`), a switch gate on the wrong
 line (LVS), the DAC's MSB drawn at bit 4's width (`dac_mid_code_dnl`, which
 also moves the model's DNL parameter) and the calibration's decision left
 uninverted after the swap (`logic_bench`).
 
-The supply rejection is open in CI. Its paired runs, at the tolerance that
-CI can afford, leave a numerical tone of up to about 200 uV. Run again with
-the LO at reltol 1e-4 and xtrtol 7, all ten draws that read under 40 dB
-read 49.7 to 60.4 dB against the 40 dB limit; the design notes give the
-attempts and these runs. The CI run's wall time
-and CPU minutes are over their limits: an idle run now takes a quarter
-fewer iterations than in the run of commit 851d9a3, but each iteration took
-2.8 to 3.7 ms in this run against 2.0 to 2.3 ms in that one, and the design
-notes give the measurements.
+The supply rejection is measured on the difference of a quiet and a rippled
+LO phase of one draw, restarted from one state and taken on one fixed 14 ps
+time grid, so that the simulator's errors cancel. Against finer grids and
+other ripple levels, what is left of them is up to about 12 uV at the
+outputs for 10 mV, against the 100 uV that the limit allows; the grid does
+not pass every acceptance test set for it (the design notes, Supply
+rejection, give the runs). CI is over its budget: the two runs of each of
+the 15 seeded idle draws, at 166,000 to 171,000 Newton iterations each,
+made the idle bench the largest part of it, and each iteration took about
+4 ms with the eight cores full, against 2.5 ms on a quiet machine. The
+design notes give each bench's minutes.
 
 Outside CI, `make recalibration` runs the receiver with a -28 dBm carrier at
 the LO frequency, holds RST_N low for 5 us with the carrier still on and
@@ -118,7 +123,9 @@ make receiver        # the main job: the whole receiver at tt, calibrated by its
 make check           # unit tests, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make sim BENCH=idle CORNER=ss_cold` runs one bench at one corner.
+`make sim BENCH=idle CORNER=ss_cold` runs one bench at one corner. A bare
+`signoff sim` needs `.venv/bin` at the front of the PATH, as the Makefile puts
+it, since the command benches (`idle`, `model`) import numpy and scipy.
 
 `make receiver` takes about ten minutes of one core at tt (569 s of CPU
 in a clean clone of commit 93560d6, with other runs on the machine). Longer runs
@@ -130,6 +137,7 @@ make path-ripple     # supply ripple at the path and RF nodes, each supply group
 make crossings       # block benches at the corner crossings
 make points          # blocker runs at 20 and 80 MHz and at +3 and +6 dBm, for the datasheet
 make recalibration   # operation with a -28 dBm carrier, 5 us of reset and a second calibration
+make grid-evidence   # the idle bench's time grid at half and a quarter of its step, and at 5 and 20 mV of ripple
 make picture         # doc/gyrelle_switch_bank.png from the built layout
 make datasheet       # the datasheet's tables and curves from the recorded run, model parameters and transistor points
 ```
