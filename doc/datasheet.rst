@@ -91,8 +91,8 @@ rippled LO phase of one draw, both restarted from the state at the end of
 its calibration and taken on one fixed 14 ps time grid, so that the
 simulator's errors cancel. On the draws where the grid was checked against
 finer grids and other ripple levels (design notes, Supply rejection), what
-is left of them is up to about 12 uV at the outputs for 10 mV of ripple,
-so a figure near 51 dB is good to about 3 to 5 dB, and every one of the
+is left of them is up to about 10 uV at the outputs for 10 mV of ripple,
+so a figure near 51 dB is good to about 3 to 4 dB, and every one of the
 30 draws is at least 11 dB inside the limit. The blocker's gain drop is a
 small difference of two fitted gains, and it moved by 0.3 dB between two
 CI runs that differed only in the order of the extracted capacitors (0.30
@@ -160,7 +160,8 @@ phase, the 16 AND-gate switches, the four 145 pF path capacitors as an
 interleaved common-centroid array, the RF coupling capacitors and bias
 resistors, the four short_bb switches and 515 pF of MOS decoupling beside
 the last stage. It is drawn by one Magic script from the PDK's device
-generators, measures 557,470 um2 (about 546 by 1021 um), passes the PDK's KLayout DRC deck and Magic's full rules with no
-error, and matches its schematic in netgen LVS.
+generators, measures 557,470 um2 (about 546 by 1021 um), passes the PDK's
+KLayout DRC deck and Magic's full rules with no error, and matches its
+schematic in netgen LVS.
 
 .. image:: gyrelle_switch_bank.png

@@ -258,9 +258,10 @@ key in ``signoff/pending`` where the part is not built yet.
        and runs the quiet and the rippled LO phase from that state in one
        process on one fixed 14 ps grid, failing if their time points
        differ. The grid was judged by halving and quartering the step on
-       the three worst draws and by 5, 10 and 20 mV of ripple; it does not
-       pass every one of those tests, and the design notes give the floor
-       that is left (about 12 uV for 10 mV, against a 100 uV limit).
+       the three worst draws and by 5, 10 and 20 mV of ripple: it passes
+       the step tests and misses the 10% linearity, and the design notes
+       give the floor that is left (about 10 uV for 10 mV, against a
+       100 uV limit).
      - ``supply_rejection`` (``idle``) on 30 values (51.3 to 60.8 dB in
        the CI run of commit dbb6d3a), ``make grid-evidence`` with its runs
        in the design notes, pytest cases of the pair

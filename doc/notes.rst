@@ -831,14 +831,13 @@ Attempt 5, the pair on one fixed time grid
    10 ps tones from the 7 ps ones by 2.6 uV at most. Against the tone at
    10 mV, 5 mV moved the magnitudes by +76% and +192% at ss_cold on the
    14 ps grid and by +63% and -26% on the 10 ps grid; 20 mV moved them by
-   +10.3% (ss_cold, I) and by 5% or less elsewhere on the 10 ps grid, and by
-   -13% (tt, Q), -16% and +40% (ss_cold) on the 14 ps grid; every other
-   level was within 9%. So neither grid passes the acceptance in full:
-   14 ps misses the 10 uV agreement with 7 ps by 0.4 uV on ss_cold I and
-   the 10% linearity at tt and ss_cold, and 10 ps misses the linearity on
-   ss_cold,
-   where the floor is about 6 uV (12 uV for 10 mV) beside a tone of 15 to
-   20 uV. The quarter steps (3.5 and 2.5 ps) were not run, and the 5 ps
+   +10.3% (ss_cold, I) and by 5% or less elsewhere on the 10 ps grid,
+   and by -13% (tt, Q), -16% and +40% (ss_cold) on the 14 ps grid; every
+   other level was within 9%. So neither grid passes the acceptance in
+   full: 14 ps misses the 10 uV agreement with 7 ps by 0.4 uV on ss_cold
+   I and the 10% linearity at tt and ss_cold, and 10 ps misses the
+   linearity on ss_cold, where the floor is about 6 uV (12 uV for 10 mV)
+   beside a tone of 15 to 20 uV. The quarter steps (3.5 and 2.5 ps) were not run, and the 5 ps
    pair of the 10 ps evidence was stopped after its quiet phase at tt
    (394,317 iterations, 25 minutes). A phase took 167,000 to 173,000
    iterations on the 14 ps grid (42,865 points), 219,000 to 228,000 on
@@ -883,22 +882,66 @@ Attempt 5, the pair on one fixed time grid
    gave 20.7 and 11.4 uV at 10 mV but 43.1 and 65.6 uV at 5 mV, so the
    window stays one cycle; and the quiet phase alone carries 14 and 43 uV
    at 2 MHz (straight-line baseline) from the LO's start, so a rippled
-   phase alone cannot stand in for the pair.
+   phase alone cannot stand in for the pair. With ``.option bypass=1``
+   the same pair gave 599 and 705 uV (24.5 and 23.0 dB) in 166,228 and
+   165,978 iterations a phase, about as many as without it: bypass skips
+   different device evaluations in the quiet and the rippled phase, so
+   their errors no longer cancel, and it cannot serve the pair.
+
+   ``make grid-evidence`` then ran on the worst draw of each corner in
+   the CI run of commit dbb6d3a (tt seed 4 at 53.3 dB, ss_cold seed 1 at
+   51.3 dB, ff_hot seed 3 at 55.0 dB), with the circuits of that run and
+   its LO runs side by side (15 runs and two trials on eight cores). The
+   10 ps rows are ``exp`` copies on ss_cold seed 1 alone. Tones are I and
+   Q in uV, scaled to 10 mV of ripple:
+
+   ==============  ============  ==============  =============
+   pair            tt seed 4     ss_cold seed 1  ff_hot seed 3
+   ==============  ============  ==============  =============
+   14 ps, 10 mV    16.2, 21.7    27.1, 13.4      15.5, 17.7
+   14 ps, 5 mV     16.0, 21.8    22.5, 18.9      17.1, 17.6
+   14 ps, 20 mV    17.3, 18.7    22.7, 9.9       16.2, 17.7
+   7 ps, 10 mV     17.5, 15.0    24.0, 10.0      15.7, 13.8
+   3.5 ps, 10 mV   17.5, 14.7    24.3, 10.6      16.5, 14.0
+   10 ps, 10 mV                  23.6, 10.3
+   10 ps, 5 mV                   25.1, 12.5
+   ==============  ============  ==============  =============
+
+   The 7 and 3.5 ps pairs agree within 0.8 uV on every tone, so the 3.5 ps
+   tones stand for the circuit: 52.3 dB at worst (ss_cold seed 1, I),
+   where CI read 51.3 dB. As phasors the 14 ps tones are within 8.2 uV
+   of the 7 ps ones and 8.6 uV of the 3.5 ps ones (tt, Q), so the step
+   passes the 10 uV agreement on all three draws. The linearity does not:
+   against 10 mV, 5 and 20 mV moved the magnitudes by -17% and +41%, and
+   -16% and -26% at ss_cold, by -13.9% at tt (Q, 20 mV) and by +10.4% at
+   ff_hot (I, 5 mV); everything else was within 6.5%. On the 10 ps grid
+   ss_cold seed 1 came within 2.0 uV of the 3.5 ps pair at 10 mV and still
+   moved by +21.6% (Q) at 5 mV. A 10% ratio on a 10 to 15 uV tone asks
+   for a floor of about 1 uV, which neither the 14 nor the 10 ps grid
+   reaches (the 7 ps grid's linearity was not run): the floor is the same
+   few microvolts at each ripple level (the 14 ps pair at 20 mV is within
+   1.4 uV of the 7 ps pair at ss_cold), so it weighs twice as much at
+   5 mV. A phase took 166,000 to 171,000 iterations at
+   14 ps, 282,000 to 293,000 at 7 ps and 524,000 to 528,000 at 3.5 ps
+   (171,437 points); a pair 17.7 to 18.1, 28.6 to 29.4 and 53.4 to 55.0
+   CPU-minutes and each calibration 1.2 CPU-minutes, most of it with
+   sixteen runs on the eight cores.
 
    The CI run of commit 6223023 (the project's own CI, 10 ps grid) met the
    row on all 30 values, and signoff then failed the pending row itself
    ("nothing fails under the pending row"); that run took 101 wall
    minutes and 701 CPU-minutes for the two signoff runs. The bench now
    takes the 14 ps grid, which costs about three quarters of the 10 ps
-   pair: its floor on every judged draw is within about 12 uV (for 10 mV)
-   of the finest pair, a tenth of the 100 uV tone that the limit allows,
-   and the 10 ps grid fails the same linearity test on the same draw. The
-   acceptance asked for is therefore not shown for the grid in CI, and
-   the tone it gives is trusted to about 12 uV for 10 mV: a 27 uV tone,
-   51 dB, could read anywhere from about 48 to 56 dB. In the CI run of commit dbb6d3a
-   on the 14 ps grid the 30 values read 51.3 to 60.8 dB (ss_cold seed 1
-   the lowest, 27.1 uV on I, as in the copy above), so the row is met
-   and off the pending list.
+   pair: on the six draws judged it stays within 10.4 uV (for 10 mV) of
+   the finest pair, a tenth of the 100 uV tone that the limit allows, and
+   the 10 ps grid fails the same linearity test on ss_cold seed 1 of both
+   sets. The acceptance is therefore met for the step and not for
+   the linearity, and the tone that CI prints is trusted to about 10 uV
+   for 10 mV: a 27 uV tone, 51 dB, could be anywhere from about 49 to
+   55 dB. In the CI run of commit dbb6d3a on the 14 ps grid the 30 values
+   read 51.3 to 60.8 dB (ss_cold seed 1 the lowest, 27.1 uV on I, as in
+   the copy above and 24.3 uV at 3.5 ps), so the row is met and off the
+   pending list.
 
 Model
 -----
@@ -1815,10 +1858,12 @@ Minutes of each bench, fifth cut
    to 11 minutes with little beside them.
 
    Every whole-receiver run here is priced in the table above. To reach
-   60 minutes the check needs about a third less work, and bypass, a looser
-   Newton tolerance (reltol 1e-2 saved 7% of a phase's iterations) and
-   half-cycle windows (below and under Supply rejection) did not give it
-   without moving a figure, so the budget stays open.
+   60 minutes the check needs about a third less work. Bypass (which
+   broke the pair's cancellation and moved the receiver, blocker and
+   model figures, above), a looser Newton tolerance (reltol 1e-2 saved 7%
+   of a phase's iterations) and half-cycle windows (under Supply
+   rejection) did not give it without moving a figure, so the budget
+   stays open.
 
 Crossed corners
 ---------------

@@ -78,15 +78,15 @@ uninverted after the swap (`logic_bench`).
 
 The supply rejection is measured on the difference of a quiet and a rippled
 LO phase of one draw, restarted from one state and taken on one fixed 14 ps
-time grid, so that the simulator's errors cancel. Against finer grids and
-other ripple levels, what is left of them is up to about 12 uV at the
-outputs for 10 mV, against the 100 uV that the limit allows; the grid does
-not pass every acceptance test set for it (the design notes, Supply
-rejection, give the runs). CI is over its budget: the two runs of each of
+time grid, so that the simulator's errors cancel. Against finer grids,
+what is left of them is up to about 10 uV at the outputs for 10 mV, against
+the 100 uV that the limit allows; the tones do not scale within 10% with
+5 and 20 mV of ripple, one of the grid's acceptance tests (the design
+notes, Supply rejection, give the runs). CI is over its budget: the two runs of each of
 the 15 seeded idle draws, at 166,000 to 171,000 Newton iterations each,
-made the idle bench the largest part of it, and each iteration took about
-4 ms with the eight cores full, against 2.5 ms on a quiet machine. The
-design notes give each bench's minutes.
+made the idle bench 58% of the bench minutes, and each iteration took 2.5
+to 3.8 ms with the eight cores full, against 2.45 ms for a run alone. The
+design notes give each bench's minutes and what was tried.
 
 Outside CI, `make recalibration` runs the receiver with a -28 dBm carrier at
 the LO frequency, holds RST_N low for 5 us with the carrier still on and
