@@ -1843,8 +1843,9 @@ Minutes of each bench, fifth cut
    for the adaptive quiet run that it replaced, and each seed runs two
    phases, so ``idle`` is 58% of the bench minutes. An iteration took 3.0
    to 3.8 ms in the quiet phases and 2.5 to 3.2 ms in the rippled ones
-   with the eight cores full, against 2.45 ms for an idle run alone (the
-   run under /tmp/Gyrelle, below). The CI run of commit 6223023 on the
+   with the eight cores full, against 2.2 to 2.9 ms with six LO phases
+   side by side (the ``exp`` copies under Supply rejection); no LO phase
+   was timed alone. The CI run of commit 6223023 on the
    10 ps grid (the project's own CI) took 101 wall minutes for the signoff
    runs and 701 CPU-minutes.
 
@@ -1854,8 +1855,8 @@ Minutes of each bench, fifth cut
    took 2.4 minutes and pytest about 1.5. With the decoupling the core's
    GDS is 33 MB and the flattened copy that signoff extracts 176 MB; the
    extraction was not timed before the decoupling. The receiver's five
-   seeds started last, 58 to 62 minutes into the benches, and ran their 10
-   to 11 minutes with little beside them.
+   seeds started last, 58 to 62 minutes into the benches, and ran their 9.6
+   to 11.0 minutes with little beside them.
 
    Every whole-receiver run here is priced in the table above. To reach
    60 minutes the check needs about a third less work. Bypass (which
