@@ -82,11 +82,11 @@ time grid, so that the simulator's errors cancel. Against finer grids,
 what is left of them is up to about 10 uV at the outputs for 10 mV, against
 the 100 uV that the limit allows; the tones do not scale within 10% with
 5 and 20 mV of ripple, one of the grid's acceptance tests (the design
-notes, Supply rejection, give the runs). CI is over its budget: the two runs of each of
-the 15 seeded idle draws, at 166,000 to 171,000 Newton iterations each,
-made the idle bench 58% of the bench minutes, and each iteration took 2.5
-to 3.8 ms with the eight cores full. The design notes give each bench's
-minutes and what was tried.
+notes, Supply rejection, give the runs). CI is over its budget: the two
+runs of each of the 15 seeded idle draws, at 166,000 to 171,000 Newton
+iterations each, made the idle bench 58% of the bench minutes, and each
+iteration took 2.5 to 3.8 ms with the eight cores full. The design notes
+give each bench's minutes and what was tried.
 
 Outside CI, `make recalibration` runs the receiver with a -28 dBm carrier at
 the LO frequency, holds RST_N low for 5 us with the carrier still on and
