@@ -80,9 +80,9 @@ path-ripple: setup layout
 	signoff sim signoff/gyrelle.toml path_ripple --corner $(CORNER) --samples 0 --at ripple_bias=0 --out build/path_ripple/bias_quiet
 
 # the idle bench's fixed time grid on the worst draw of each corner in the CI
-# run of commit a05a4ff: the LO phase pair at the deck's grid step with 5, 10
-# and 20 mV of ripple, then at half and a quarter of the step (outside CI,
-# about 11 CPU-hours at 10 ps on three cores)
+# run of commit dbb6d3a: the LO phase pair at the deck's grid step with 5, 10
+# and 20 mV of ripple, and at half and a quarter of the step, side by side
+# (outside CI; at 14 ps about 7 CPU-hours, 82 minutes on eight cores)
 grid-evidence: setup rtl layout
 	signoff sim benches/grid.toml grid_evidence --corner tt,ss_cold,ff_hot -j 3 --out build/grid_evidence
 

@@ -14,6 +14,11 @@ Gyrelle receiver idle, LO phase: restarted from the state at the LO start, quiet
 
 * Time starts again at the LO start, so CLK2X and the ripple start at 0.
 * ripple_on is the rippled phase's amplitude.
+* grid_step 14 ps: on the worst draw of each corner its tones came within
+* 8.6 uV (for 10 mV) of the pairs at 7 and 3.5 ps, against the 100 uV that
+* the row allows, at 166,000 to 171,000 iterations a phase (3.5 ps: 528,000).
+* They do not scale within 10% with 5 and 20 mV of ripple, and 10 ps does not
+* either (design notes, Supply rejection, attempt 5).
 .param f_lo=450e6 t_release=5u t_lo=0 t_settle=0.1u t_window=0.5u t_extra=0 grid_step=14p
 .param ripple=0 ripple_on=10m f_ripple=2e6 rippled_phase=1
 

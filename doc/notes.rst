@@ -943,6 +943,16 @@ Attempt 5, the pair on one fixed time grid
    the copy above and 24.3 uV at 3.5 ps), so the row is met and off the
    pending list.
 
+A pending row left after its row was met
+   The CI run of commit 6223023 failed although every figure held: the
+   idle bench on its fixed grid met supply rejection on all 30 values, and
+   signoff failed the pending row that still named it ("nothing fails
+   under the pending row"). The grid's merge kept the row pending until a
+   CI run should show it met, but signoff fails a pending row under which
+   nothing fails, so that run could not pass. The row came off the list
+   with the change to the 14 ps grid, and the CI run of commit dbb6d3a
+   judged it and ended SIGNOFF PASS.
+
 Model
 -----
 
