@@ -6,9 +6,11 @@ Gyrelle receiver idle, LO phase: restarted from the state at the LO start, quiet
 .include $ROOT/benches/gyrelle_clk2x.spice
 .option klu
 
-* Every step is the .tran maximum step: with the truncation error ignored no
-* step is cut, so both phases take exactly the same time points and their
-* numerical errors cancel in the difference. This deck has no XSPICE device,
+* Every step is the .tran maximum step, but for the first eight (ngspice starts
+* at a hundredth of it and doubles, 18 ps in all) and the last, which ends on
+* the stop time: with the truncation error ignored no step is cut, so both
+* phases take exactly the same time points and their numerical errors cancel
+* in the difference. This deck has no XSPICE device,
 * so ngspice keeps this trtol.
 .option trtol=1e6
 
