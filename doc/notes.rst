@@ -927,6 +927,15 @@ Attempt 5, the pair on one fixed time grid
    CPU-minutes and each calibration 1.2 CPU-minutes, most of it with
    sixteen runs on the eight cores.
 
+   The 14 ps, 10 mV pairs of these three draws were refitted
+   (``measure.ripple_tones`` on the recorded tables): with a constant
+   baseline, a straight line (the bench's) and a parabola, I and Q read
+   16.2, 16.2, 17.0 and 18.2, 21.7, 21.6 uV at tt, 22.5, 27.1, 27.1 and
+   9.4, 13.3, 13.1 uV at ss_cold and 15.5, 15.5, 15.4 and 16.9, 17.7,
+   17.7 uV at ff_hot; a window 0.05 us earlier gave 16.3 and 18.5, 24.2
+   and 10.9, 15.1 and 17.3 uV. The largest move, 4.6 uV, is within the
+   grid's floor and 1.6 dB at the worst draw.
+
    The CI run of commit 6223023 (the project's own CI, 10 ps grid) met the
    row on all 30 values, and signoff then failed the pending row itself
    ("nothing fails under the pending row"); that run took 101 wall
