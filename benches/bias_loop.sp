@@ -20,7 +20,7 @@ vprobe_bg bg_gate bg_drive dc 0 ac 0
 iprobe_bg 0 bg_drive dc 0 ac 0
 
 * DAC reference loop broken at its amplifier input
-xdacref vbg vbd vbc dac_vr dac_sense vdd 0 gyrelle_dac_reference
+xdacref vbg rst_n 0 vbd vbc dac_vr dac_sense vdd 0 gyrelle_dac_reference
 vprobe_dac dac_sense dac_vr dc 0 ac 0
 iprobe_dac 0 dac_vr dc 0 ac 0
 

@@ -6,10 +6,10 @@ Gyrelle start-up, supply ramp from 0 V with reset held, against the same deck fr
 
 * Default sparse solver: with KLU the ff_hot ramp needed about 40 Newton
 * iterations a timepoint from about 5 us on and did not finish in 30 minutes.
-.param t_ramp=20u t_after=2u start_level=0
+.param t_ramp=20u t_after=2u start_level=0 t_dip=1 reset_level=0
 
-* supply through the package, ramping from start_level
-vsupply supply 0 pwl(0 {start_level*vdd} {t_ramp} {vdd})
+* supply through the package, ramping from start_level, with an optional dip to 0 V
+vsupply supply 0 pwl(0 {start_level*vdd} {t_ramp} {vdd} {t_dip} {vdd} {t_dip+0.1u} 0 {t_dip+2.1u} 0 {t_dip+2.2u} {vdd})
 rsupply supply vdd 0.5
 
 * per-block current probes
@@ -19,8 +19,8 @@ vprobe_tia_q vdd vdd_tia_q 0
 vprobe_divider vdd vdd_divider 0
 vprobe_rest vdd vdd_rest 0
 
-* reset levels of the logic
-vreset_pin rst_n 0 0
+* reset levels of the logic; RST_N falls just before a dip when reset_level is 1
+vreset_pin rst_n 0 pwl(0 {reset_level*vdd} {t_dip-0.1u} {reset_level*vdd} {t_dip-0.1u+50p} 0)
 rtie_short short_bb vdd_rest 1k
 rtie_msb msb vdd_rest 1k
 rtie_low low 0 1k
@@ -46,14 +46,19 @@ cload_in outin 0 1p
 cload_qp outqp 0 1p
 cload_qn outqn 0 1p
 
+* copy of the DAC's MSB source and cascode, its drain at the summing-node level
+xcopy_source copy_s bias_dac vdd_rest vdd_rest sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
+xcopy_cascode copy_x bias_cascode copy_s vdd_rest sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vprobe_dac copy_x 0 0.6
+
 .csparam t_probe={t_ramp+t_after}
 .csparam t_probe_start={t_ramp+t_after-100n}
 
-.tran 10n {t_ramp+t_after} 0 20n uic
+.tran 10n {t_ramp+5u} 0 20n uic
 
 .control
 set num_threads=1
-save i(vprobe_bias) i(vprobe_tia_i) i(vprobe_tia_q) i(vprobe_divider) v(xbias.xcore.vbg)
+save i(vprobe_bias) i(vprobe_tia_i) i(vprobe_tia_q) i(vprobe_divider) v(xbias.xcore.vbg) i(vprobe_dac)
 
 * from 0 V with every node at 0 V
 run
@@ -62,6 +67,7 @@ meas tran ramp_tia_i avg i(vprobe_tia_i) from=$&t_probe_start to=$&t_probe > /de
 meas tran ramp_tia_q avg i(vprobe_tia_q) from=$&t_probe_start to=$&t_probe > /dev/null
 meas tran ramp_divider avg i(vprobe_divider) from=$&t_probe_start to=$&t_probe > /dev/null
 meas tran ramp_bandgap avg v(xbias.xcore.vbg) from=$&t_probe_start to=$&t_probe > /dev/null
+meas tran release_20u avg i(vprobe_dac) from=24.98u to=25u > /dev/null
 
 * the same deck from its operating point at full supply
 alterparam start_level=1
@@ -72,6 +78,7 @@ meas tran op_tia_i avg i(vprobe_tia_i) from=2.1u to=2.2u > /dev/null
 meas tran op_tia_q avg i(vprobe_tia_q) from=2.1u to=2.2u > /dev/null
 meas tran op_divider avg i(vprobe_divider) from=2.1u to=2.2u > /dev/null
 meas tran op_bandgap avg v(xbias.xcore.vbg) from=2.1u to=2.2u > /dev/null
+meas tran op_dac avg i(vprobe_dac) from=2.1u to=2.2u > /dev/null
 
 let ratio_bias = tran1.ramp_bias / op_bias
 let ratio_tia_i = tran1.ramp_tia_i / op_tia_i
@@ -93,6 +100,46 @@ echo "current_ratio = $&ratio_tia_q"
 echo "current_ratio = $&ratio_divider"
 echo "current_ratio = $&ratio_bandgap"
 echo "bandgap_v = $&op_bandgap"
+
+* DAC current at the end of the 5 us reset, after other ramps from 0 V
+* Gear, since the trapezoidal rule rings by 4% between steps on the probe's current.
+alterparam start_level=0
+alterparam t_ramp=50n
+reset
+option method=gear
+tran 10n 5.05u 0 20n uic
+meas tran release_50n avg i(vprobe_dac) from=5.03u to=5.05u > /dev/null
+alterparam t_ramp=2u
+reset
+option method=gear
+tran 10n 7u 0 20n uic
+meas tran release_2u avg i(vprobe_dac) from=6.98u to=7u > /dev/null
+alterparam t_ramp=100u
+reset
+option method=gear
+tran 10n 105u 0 20n uic
+meas tran release_100u avg i(vprobe_dac) from=104.98u to=105u > /dev/null
+
+* and after a 2 us dip to 0 V from operation, RST_N low from just before it
+alterparam start_level=1
+alterparam t_ramp=10n
+alterparam t_dip=1u
+alterparam reset_level=1
+reset
+option method=gear
+tran 10n 8.2u 0 20n
+meas tran release_dip avg i(vprobe_dac) from=8.18u to=8.2u > /dev/null
+
+let dac_ratio_50n = tran3.release_50n / tran2.op_dac
+let dac_ratio_2u = tran4.release_2u / tran2.op_dac
+let dac_ratio_20u = tran1.release_20u / tran2.op_dac
+let dac_ratio_100u = tran5.release_100u / tran2.op_dac
+let dac_ratio_dip = release_dip / tran2.op_dac
+echo "dac_current_ratio = $&dac_ratio_50n"
+echo "dac_current_ratio = $&dac_ratio_2u"
+echo "dac_current_ratio = $&dac_ratio_20u"
+echo "dac_current_ratio = $&dac_ratio_100u"
+echo "dac_current_ratio = $&dac_ratio_dip"
 .endc
 
 .end

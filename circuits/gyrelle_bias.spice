@@ -115,7 +115,7 @@ xbypass3 vbtd rst_b vbt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * DAC reference
 xbandgap vbg bg_gate bg_gate vdd vss gyrelle_bandgap
-xdacref vbg vbd vbc dac_vr dac_vr vdd vss gyrelle_dac_reference
+xdacref vbg rst_n rst_b vbd vbc dac_vr dac_vr vdd vss gyrelle_dac_reference
 
 * Decoupling to vdd. A bias line that moves against vdd at 2 MHz turns
 * supply ripple into current in the TIA tails.
@@ -157,8 +157,10 @@ xrtail atail vss vss sky130_fd_pr__res_high_po_0p35 l=60
 * dominant pole, to vdd so the branch sources keep their VSG under ripple
 xcc gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* output filter
-xcout vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* output filter, about 0.3 us with R3, so that vbg settles within the reset after a
+* fast supply ramp. The copy filter of the DAC reference does the ripple
+* filtering.
+xcout vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 
 * start-up, pulls the gate line down until ea rises
 xsense su ea vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -168,11 +170,14 @@ xkick gate su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 
 * DAC reference current vbg / Rref, mirrored to the DAC unit and cascode lines.
 * The loop is closed outside (vsense to vr) so that a testbench can break it.
-.subckt gyrelle_dac_reference vbg vbd vbc vr vsense vdd vss
+.subckt gyrelle_dac_reference vbg rst_n rst_b vbd vbc vr vsense vdd vss
 * amplifier, pmos pair for the 0.4 V input, as in the tail reference
 xrtail1 vdd ntail vss sky130_fd_pr__res_high_po_0p35 l=43
 xrtail2 ntail ota vss sky130_fd_pr__res_high_po_0p35 l=43
 xctail ntail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+* The tail filter is shorted while rst_n is low, so that o1 slews on about twice the
+* current from the start of a fast supply ramp.
+xbypass5 ntail rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa o1b vbg ota ota sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpb o1 vsense ota ota sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xla o1b o1b vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -209,16 +214,21 @@ xrref18 rr18 rr19 vss sky130_fd_pr__res_high_po_2p85 l=16.25
 xrref19 rr19 vss vss sky130_fd_pr__res_high_po_2p85 l=16.25
 
 * DAC unit and cascode bias
-* x2d copies one finger of x2. Its drain sits within 40 mV of x2's at
-* every corner, since xdd and xpd have nearly the same VSG. A pmos mirror and
-* an nmos mirror here lost 1.5% of the step at ss_cold to drain voltage.
+* x2d copies x2. Its drain sits within 40 mV of x2's at every corner, since
+* xdd and xpd have nearly the same VSG. A pmos mirror and an nmos mirror here
+* lost 1.5% of the step at ss_cold to drain voltage.
 * Its gate is filtered from o1, which carries about 0.05 mV of the supply
-* ripple at 2 MHz. Outside the loop, the filter costs no phase margin.
+* ripple at 2 MHz. Outside the loop, the filter costs no phase margin. The
+* filter is bypassed while rst_n is low, as the vrf, reference and tail-line
+* filters are.
 xrcopy o1 o1f vss sky130_fd_pr__res_high_po_0p35 l=215
 xccopy o1f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
-x2d vbd o1f vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 65 DAC units on a quarter of Iref, so a unit carries Iref / 260
-xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=65 mult=65
+xbypass4 o1 rst_b o1f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+x2d vbd o1f vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
+* 260 DAC units on Iref, so a unit carries Iref / 260. The unit line holds the
+* gates of 126 DAC units besides these, and settles with about 0.5 us. On a
+* quarter of Iref and 65 units it took 1 us.
+xdd vbd vbd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=260 mult=260
 * x2c holds the cascode line near 0.2 V at ss_cold. With the line at 0.08 V
 * the supply ripple through the cascodes doubled there.
 x2c vbc o1f vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=6 ad=0.232 as=0.232 pd=2.18 ps=2.18
@@ -229,4 +239,32 @@ xcd vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=
 * node.
 xdecd vbd vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 xdecc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+
+* Start-up of the unit and cascode lines. Their capacitance is to vdd, so a
+* supply ramp carries them up with vdd, and x2d and x2c alone would take tens
+* of microseconds to pull them down. The replicas trip at about half their
+* share of the reference, and the mirrors settle the rest. Tripping at 3/4
+* overshot further and left 1.2% of the unit current at the end of the
+* reset at ss_cold.
+xpulld vbd o1f rst_n vdd vss gyrelle_line_pull units=16 sinkw=0.74 sinkl=12
+xpullc vbc o1f rst_n vdd vss gyrelle_line_pull units=1 sinkw=0.42 sinkl=6
 .ends gyrelle_dac_reference
+
+* Pulls a bias line down through xdrop while rst_n is low and a replica of the
+* line's own diode, units of w=2 l=20, conducts less than the sink.
+.subckt gyrelle_line_pull line sinkgate rst_n vdd vss units=1 sinkw=1 sinkl=12
+* replica and sink
+xrep sense line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} mult={units}
+xsink sense sinkgate vss vss sky130_fd_pr__nfet_01v8_lvt w={sinkw} l={sinkl} ad={0.29*sinkw} as={0.29*sinkw} pd={2*sinkw+0.58} ps={2*sinkw+0.58}
+
+* pull = rst_n nor sense
+xnorp1 nor1 rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorp2 pull sense nor1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnorn1 pull rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnorn2 pull sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* A resistor rather than a mirror limits the pull, so that the pull weakens as
+* the line nears its level and no gate of the reference is kicked when it stops.
+xswitch line pull drop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrop drop vss vss sky130_fd_pr__res_high_po_0p35 l=21
+.ends gyrelle_line_pull
