@@ -8,7 +8,7 @@ Gyrelle start-up, supply ramp from 0 V with reset held, against the same deck fr
 * iterations a timepoint from about 5 us on and did not finish in 30 minutes.
 .param t_ramp=20u t_after=2u start_level=0 t_dip=1 reset_level=0
 
-* supply through the package, ramping from start_level, with an optional dip to 0 V
+* supply through the package, ramping from start_level, optional dip to 0 V
 vsupply supply 0 pwl(0 {start_level*vdd} {t_ramp} {vdd} {t_dip} {vdd} {t_dip+0.1u} 0 {t_dip+2.1u} 0 {t_dip+2.2u} {vdd})
 rsupply supply vdd 0.5
 
@@ -102,7 +102,7 @@ echo "current_ratio = $&ratio_bandgap"
 echo "bandgap_v = $&op_bandgap"
 
 * DAC current at the end of the 5 us reset, after other ramps from 0 V
-* Gear, since the trapezoidal rule rings by 4% between steps on the probe's current.
+* Gear, since the trapezoidal rule rings by 4% a step on the probe current.
 alterparam start_level=0
 alterparam t_ramp=50n
 reset

@@ -157,9 +157,9 @@ xrtail atail vss vss sky130_fd_pr__res_high_po_0p35 l=60
 * dominant pole, to vdd so the branch sources keep their VSG under ripple
 xcc gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* output filter, about 0.3 us with R3, so that vbg settles within the reset after a
-* fast supply ramp. The copy filter of the DAC reference does the ripple
-* filtering.
+* output filter, about 0.3 us with R3, so that vbg settles within the reset
+* after a fast supply ramp. The copy filter of the DAC reference does the
+* ripple filtering.
 xcout vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 
 * start-up, pulls the gate line down until ea rises
@@ -175,8 +175,8 @@ xkick gate su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=
 xrtail1 vdd ntail vss sky130_fd_pr__res_high_po_0p35 l=43
 xrtail2 ntail ota vss sky130_fd_pr__res_high_po_0p35 l=43
 xctail ntail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
-* The tail filter is shorted while rst_n is low, so that o1 slews on about twice the
-* current from the start of a fast supply ramp.
+* The tail filter is shorted while rst_n is low, so that o1 slews on about
+* twice the current from the start of a fast supply ramp.
 xbypass5 ntail rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa o1b vbg ota ota sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpb o1 vsense ota ota sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -242,11 +242,12 @@ xdecc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 
 * Start-up of the unit and cascode lines. Their capacitance is to vdd, so a
 * supply ramp carries them up with vdd, and x2d and x2c alone would take tens
-* of microseconds to pull them down. The replicas trip at about half their
-* share of the reference, and the mirrors settle the rest. Tripping at 3/4
-* overshot further and left 1.2% of the unit current at the end of the
-* reset at ss_cold.
-xpulld vbd o1f rst_n vdd vss gyrelle_line_pull units=16 sinkw=0.74 sinkl=12
+* of microseconds to pull them down. The unit line's replica trips at about
+* 3/8 of its share of the reference and the cascode line's at about half,
+* and the mirrors settle the rest. Tripping the unit line at 3/4 overshot
+* and left 1.2% of the unit current at the end of the reset at ss_cold, and
+* at half it left 0.9% when slow and hot.
+xpulld vbd o1f rst_n vdd vss gyrelle_line_pull units=16 sinkw=0.55 sinkl=12
 xpullc vbc o1f rst_n vdd vss gyrelle_line_pull units=1 sinkw=0.42 sinkl=6
 .ends gyrelle_dac_reference
 

@@ -120,13 +120,20 @@ Edges   Step
 56      short_bb off, lo_en on, CAL_DONE high
 ======  =====================================================
 
-CAL_DONE rises on the 56th CLKCAL edge after RST_N is released, 5.55 us
-with a 10 MHz clock. RST_N must stay low for at least 5 us, so that a
-carrier present before the reset has decayed from the coupling capacitors
-before the first comparison. In a whole-receiver run with a -28 dBm carrier
-at the LO frequency, held through a 5 us reset, the second calibration left
-0.86 to 2.20 mV over the three corners on the nominal draw, within 0.3 mV of
-the first (``make recalibration``, deck of commit 9434770).
+CAL_DONE rises on the 56th CLKCAL edge after RST_N is released, 5.55 us with
+a 10 MHz clock. RST_N must stay low for at least 5 us, so that a carrier
+present before the reset has decayed from the coupling capacitors before the
+first comparison. The reset also settles the DAC bias after a power-up.
+While RST_N is low the DAC reference's filters are bypassed and its unit and
+cascode lines are pulled down until a replica of each line's diode conducts
+part of its share, so at the end of a 5 us reset that follows a supply ramp
+from 0 V of 50 ns to 100 us, or a 2 us dip to 0 V, the DAC current is within
+0.11% of its settled value at the three corners (``startup``). After a 20 us
+ramp the receiver calibrates to the codes it finds from rest, and the offset
+it leaves is in the table above. In a whole-receiver run with a -28 dBm
+carrier at the LO frequency, held through a 5 us reset, the second
+calibration left 0.86 to 2.20 mV over the three corners on the nominal draw,
+within 0.3 mV of the first (``make recalibration``, deck of commit 9434770).
 
 Typical curves
 --------------

@@ -13,7 +13,8 @@ was read against the measured results (R16 to R20). The receiver as it stood
 after the model and the logic's flow was reviewed the same way, with the LO
 path also run at the band-2 clock, and the third version of the plan
 (decoupling, bandwidth trim, noise in the model and a second LO band) was read
-against it (R21 to R30).
+against it (R21 to R30). A calibration after a power-up, found later, is
+R31.
 
 The last column names the bench and corner that covers each finding, or its
 key in ``signoff/pending`` where the part is not built yet.
@@ -337,3 +338,10 @@ key in ``signoff/pending`` where the part is not built yet.
        under a lowercase name and gives d_cosim that bare name.
      - pytest of the deck for a project path with capitals, one idle run
        from a clone under such a path (design notes)
+   * - R31
+     - After a 20 us ramp from 0 V and the reset, the DAC unit line sat near
+       VDD: code 51, 29 mV at ss_cold.
+     - serious
+     - Reset bypasses the copy filter and pulls both DAC lines to a
+       replica's trip.
+     - ``dac_bias_settling``, ``powerup_residual_offset``

@@ -377,6 +377,70 @@ Negative pclm at ss_cold
    it. The DAC units, their diodes and the start-up loads were such
    devices; they are now 2 um wide or 10 um long.
 
+DAC bias lines unsettled after a power-up
+   Every whole-receiver bench started from an operating point, and
+   ``startup`` read only supply currents, so no bench calibrated after a
+   supply ramp. ``powerup`` does: a 20 us ramp from 0 V with no initial
+   condition, RST_N released 5 us later, the calibration by the logic,
+   then the offset with the codes held, read 40 us after the release with
+   the LO running. On the circuit before the fix it gave codes 51 and 51
+   at ss_cold with 28.8 and 26.6 mV (codes 30 at tt with 3.4 mV, 31 at
+   ff_hot with 2.0 mV). The unit line's capacitance, the gates of 191 units
+   and its decoupling, is to vdd, so a ramp carries it up with vdd, and
+   only x2d, on a quarter of Iref behind the 13 us copy filter, pulled it
+   down. At ss_cold it stood at 1.41 V at the release against 0.43 V
+   settled, so the search ran on a DAC with almost no current and walked to
+   the top. A copy of the MSB's current at the end of the reset, new in
+   ``startup``, read about 0 of its settled value after the 50 ns, 2 us and
+   20 us ramps and after the dip (0.97 after 20 us at ff_hot), and 1.008
+   after a 100 us ramp at ss_cold. These figures are ``signoff sim`` runs
+   of ``powerup`` and ``startup`` at each corner on a copy of commit 2a61941
+   with the bias netlist of f11d65d.
+
+   Attempts, each on hand-made copies of the startup deck (bias line
+   distance from its settled value, or the MSB copy's current, at the end of
+   the reset):
+
+   - Copy filter bypassed while RST_N is low, as the other filters are: the
+     lines still slewed on x2d's current, and the 50 ns ramp left 1.10 V at
+     ss_cold.
+   - Bandgap output filter cut from about 1 us to 0.3 us, the reference
+     amplifier's tail filter shorted in reset, the unit diode moved to the
+     whole of Iref (260 units, 0.5 us instead of 1 us), and a pull-down on
+     each line that stops when a replica reaches 3/4 of its share: within
+     1.2% everywhere, 1.2% being the 50 ns ramp at ss_cold, where the pull
+     overshot. Without the tail filter short the unit line ended that case
+     32 mV from its value, and with the old 65-unit diode 4.7 mV.
+   - Replicas tripping at half their share: within 0.52% at ss_cold and
+     0.13% at tt and ff_hot, but 1.04% when slow and hot (``make
+     crossings``' slow_hot, ``startup`` alone). A 10 kohm pull instead of
+     20 kohm gave 0.57% with the half trip and 0.70% with the 3/4 trip at
+     ss_cold, and was not kept.
+   - The unit line's replica tripping at 3/8 of its share, the cascode
+     line's still at half: 0.52% when slow and hot, at most 0.11% at the
+     three corners and 0.39% at the other crossings. At about 1/4 the pull stopped so early that x2d was
+     still pulling at the release at ss_cold (-0.27%). The 3/8 trip is the
+     design.
+
+   The MSB copy's current is held within 1% by ``dac_bias_settling``, and
+   ``powerup`` gives codes 31 and 31 and 0.76 to 2.14 mV at the three
+   corners (``signoff sim`` of the final netlist). The trapezoidal rule rings by about 4% a step on the copy's
+   current through its probe, so those runs use Gear. The logic's output
+   bridges drive the fixed corner level during a ramp, above the ramping
+   supply. RST_N holds the logic through the ramp, and this was not studied
+   further.
+
+   The rows that the change could move were run again by ``signoff sim``
+   on commit 2a61941, whose unit-line replica tripped at half its share;
+   the 3/8 trip changes one sink's width and acts only while RST_N is
+   low. ``idle`` with five seeds at each corner gave 51.3 to 60.7 dB of
+   supply rejection and at most 2.62 mV of residual offset. ``dac`` gave
+   the same step (1.489 to 1.509 mV) and half the ripple (0.0037 against
+   0.0071 mV at tt), and its mid-code DNL over the five seeds at tt is
+   -0.24 LSB at worst against -0.14 before; the added devices move every
+   later mismatch draw. ``bias_loop`` is unchanged, since the changes sit
+   outside its loops.
+
 Drawn core
 ----------
 
