@@ -19,9 +19,9 @@ Features:
 - passive 4-path filtering ahead of the TIAs, with 28.7 dB or more of
   rejection 40 MHz from the LO
 - 0.3 dB or less of gain drop for a -3 dBm blocker 40 MHz away
-- offset calibration at every reset in 5.55 us, to within 2.5 mV
+- offset calibration at every reset in 5.55 us, to within 2.7 mV
 - 51 dB or more of rejection of supply ripple at 2 MHz
-- 15.5 mW from one 1.62 to 1.98 V supply at tt
+- 15.6 mW from one 1.62 to 1.98 V supply at tt
 
 .. code-block:: text
 
@@ -97,7 +97,7 @@ so a figure near 51 dB is good to about 3 to 4 dB, and every one of the
 small difference of two fitted gains, and it moved by 0.3 dB between two
 CI runs that differed only in the order of the extracted capacitors (0.30
 dB at ss_cold in the run of commit 729edc8 and 0.002 dB in that of
-851d9a3; 0.21 dB in the recorded run), so its figures are good to about
+851d9a3; 0.18 dB in the recorded run), so its figures are good to about
 0.3 dB.
 
 Calibration
@@ -141,16 +141,16 @@ Typical curves
 The curves are drawn by ``make plots`` from the model parameters that the
 recorded sign-off run measured at tt, with the transistor points of recorded
 runs drawn on the same axes and labelled with their source. The model holds
-the transistor gain within 0.4 dB at every corner, but it under-predicts
+the transistor gain within 0.5 dB at every corner, but it under-predicts
 the cost of a blocker: at 40 MHz the transistor runs lose more gain than
 the model (0.25 dB against about 0.05 dB at +6 dBm and tt), so the model's
 OOB B1dB at 40 MHz is an upper bound, and the transistor points are the
 figures to design with. The residual-offset histogram draws the DAC's
 mid-code DNL and the comparator offset from their measured spreads and adds
 the offset that the running LO leaves in the first microsecond, taken from
-the channel that moves more (-3.0 mV at tt in the recorded run). Its
-99.9% point is 4.6 mV at tt (5.7 mV at ff_hot, where the shift is -4.2 mV),
-above the 2.5 mV worst of the transistor runs, so the histogram is a
+the channel that moves more (-3.1 mV at tt in the recorded run). Its
+99.9% point is 4.4 mV at tt (5.5 mV at ff_hot, where the shift is -4.2 mV),
+above the 2.6 mV worst of the transistor runs, so the histogram is a
 conservative bound.
 
 .. image:: model_gain.png

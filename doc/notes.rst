@@ -1949,6 +1949,32 @@ Minutes of each bench, fifth cut
    rejection) did not give it without moving a figure, so the budget
    stays open.
 
+Minutes of each bench, sixth cut
+   Wall minutes of each run in the CI ``signoff run`` of commit 0301480,
+   the first with ``powerup``, on a clean clone with an empty HOME, taken
+   as before. The whole ``.ci/run`` took 30.6 minutes and the signoff runs
+   185 CPU-minutes (``gyrelle`` 28.8 wall and 171.8 CPU minutes,
+   ``gyrelle_core`` 8.6 and 12.8).
+
+   ==========  ====  ===============  =============
+   bench       runs  minutes per run  total minutes
+   ==========  ====  ===============  =============
+   idle        18    2.8 to 5.8       88.1
+   receiver    8     3.2 to 4.3       28.4
+   blocker     3     8.3 to 10.2      28.0
+   model       3     2.8 to 3.2       8.9
+   powerup     3     2.6 to 3.0       8.5
+   flow        1     1.8              1.8
+   others      40    0.5 or less      7.5
+   ==========  ====  ===============  =============
+
+   The work did not fall. The idle phases took 166,000 to 171,000
+   iterations as in the fifth cut, and ``powerup`` adds 179,000 to 208,000
+   (about 78,000 up to its LO start). This machine took 0.74 to 0.96 ms an
+   iteration in the idle phases with the eight cores full, against 2.5 to
+   3.8 ms in the fifth cut, so the budget is met here by the machine alone
+   and would be missed again at the earlier rate.
+
 Crossed corners
 ---------------
 

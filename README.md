@@ -28,9 +28,9 @@ loads.
 
 ## Results
 
-Every figure below comes from the CI `signoff run` of commit dbb6d3a (a clean
-clone, `.ci/run` with an empty HOME, 87.6 minutes on eight cores and 578
-CPU-minutes, both over their limits of 60 minutes and 240 CPU-minutes), at
+Every figure below comes from the CI `signoff run` of commit 0301480 (a clean
+clone, `.ci/run` with an empty HOME, 30.6 minutes on eight cores and 185
+CPU-minutes for the two signoff runs), at
 the three corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C,
 ff_hot 1.98 V 85 C) and, where the row asks, five mismatch seeds. Both
 configurations ended SIGNOFF PASS. The whole-receiver benches simulate the
@@ -41,27 +41,29 @@ and max.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| conversion gain after calibration, I and Q | at least 20 dB | 21.97 dB (21.97 to 22.29) | ff_hot | extracted core | met |
-| 40 MHz rejection, I output | at least 20 dB | 28.7 dB (28.7 to 34.8) | ff_hot | extracted core | met |
-| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.21 dB (0.14 to 0.21) | ss_cold | extracted core | met |
-| residual offset, LO running | at most 6 mV | 2.46 mV | tt, seed 2 | extracted core | met |
+| conversion gain after calibration, I and Q | at least 20 dB | 21.98 dB (21.98 to 22.37) | ff_hot | extracted core | met |
+| 40 MHz rejection, I output | at least 20 dB | 28.7 dB (28.7 to 34.9) | ff_hot | extracted core | met |
+| gain drop under a -3 dBm blocker at 40 MHz | at most 1 dB | 0.18 dB (0.10 to 0.18) | ss_cold | extracted core | met |
+| residual offset, LO running | at most 6 mV | 2.62 mV | ss_cold, seed 3 | extracted core | met |
+| residual offset after a 20 us supply ramp from 0 V and the 5 us reset | at most 6 mV | 2.14 mV (0.76 to 2.14) | ss_cold | extracted core | met |
 | calibration time | at most 8 us | 5.55 us | ss_cold | extracted core | met |
-| supply rejection, 10 mV at 2 MHz | at least 40 dB | 51.3 dB (51.3 to 60.8, all 30 met) | ss_cold, seed 1 | extracted core | met |
-| power at tt | at most 24 mW | 15.5 mW | tt | extracted core | met |
-| model gain less transistor gain | -1 to 1 dB | 0.36 dB (-0.01 to 0.36) | ff_hot | model and extracted core | met |
+| supply rejection, 10 mV at 2 MHz | at least 40 dB | 51.3 dB (51.3 to 60.7, all 30 met) | ss_cold, seed 4 | extracted core | met |
+| power at tt | at most 24 mW | 15.6 mW | tt | extracted core | met |
+| model gain less transistor gain | -1 to 1 dB | 0.42 dB (-0.04 to 0.42) | ff_hot | model and extracted core | met |
 | logic testbench and reset test, failures | 0 | 0 (92 calibrations, 16 reset tests) | | RTL in Icarus | met |
 | routed logic: violations, setup and hold slack | 0, at least 0 ns | 0, 77.6 ns, 0.131 ns | slow and fast | OpenROAD on sky130hd | met |
 | TIA phase margin, differential and common-mode feedback | at least 45 deg | 98.1 and 68.0 deg | ss_cold, tt | schematic | met |
 | TIA self-bias loop phase margin | at least 45 deg | 105.2 deg | ss_cold | schematic | met |
 | bias loops: references and bandgap | at least 45 deg | 80.1 and 68.0 deg | tt, ss_cold | schematic | met |
-| start-up current ratio | 0.9 to 1.1 | 1.085 (0.983 to 1.085) | ss_cold | extracted core | met |
+| start-up current ratio | 0.9 to 1.1 | 1.079 (0.989 to 1.079) | ss_cold | extracted core | met |
+| DAC current at the end of the 5 us reset after ramps of 50 ns to 100 us from 0 V and a 2 us dip, over its settled value | 0.99 to 1.01 | 1.0011 (1.0000 to 1.0011) | tt | extracted core | met |
 | noise figure, an estimate from .noise (stretch) | at most 12 dB | 18.5 dB | ss_cold | extracted core | missed |
-| image rejection under mismatch (stretch) | at least 30 dB | 40.2 dB | tt, seed 3 | extracted core | met |
+| image rejection under mismatch (stretch) | at least 30 dB | 40.3 dB | tt, seed 1 | extracted core | met |
 | switch pair resistance | at most 25 ohm | 15.3 ohm | ss_cold | extracted core | met |
 | slowest gate-line edge (lo_path, core_edges) | at most 80 ps | 70.4 and 71.0 ps | ss_cold | extracted core | met |
 | supply pin current peak over its mean, LO running | at most 2 | 1.25 (1.19 to 1.25) | ff_hot | extracted core | met |
 | DAC step | 1.35 to 1.65 mV | 1.489 mV (1.489 to 1.509) | ss_cold | schematic | met |
-| DAC mid-code DNL under mismatch | within 0.5 LSB | -0.14 LSB | tt, seed 4 | schematic | met |
+| DAC mid-code DNL under mismatch | within 0.5 LSB | -0.24 LSB | tt, seed 4 | schematic | met |
 | comparator offset sigma | at most 6 mV | 1.94 mV | tt, 6 seeds | schematic | met |
 | TIA output common-mode ripple for 10 mV | at most 1 mV | 0.60 mV | ss_cold | schematic | met |
 | calibration margin to the first CLK2X edge | at least 0.25 us | 0.298 us | ss_cold | extracted core | met |
@@ -82,11 +84,13 @@ time grid, so that the simulator's errors cancel. Against finer grids,
 what is left of them is up to about 10 uV at the outputs for 10 mV, against
 the 100 uV that the limit allows; the tones do not scale within 10% with
 5 and 20 mV of ripple, one of the grid's acceptance tests (the design
-notes, Supply rejection, give the runs). CI is over its budget: the two
-runs of each of the 15 seeded idle draws, at 166,000 to 171,000 Newton
-iterations each, made the idle bench 58% of the bench minutes, and each
-iteration took 2.5 to 3.8 ms with the eight cores full. The design notes
-give each bench's minutes and what was tried.
+notes, Supply rejection, give the runs). CI met its budget in this run
+only because the machine was faster: the two runs of each of the 15
+seeded idle draws took 166,000 to 171,000 Newton iterations each, as
+before, and the idle bench was still half of the bench minutes, but each
+iteration took 0.74 to 0.96 ms with the eight cores full, against 2.5 to
+3.8 ms in the run of commit dbb6d3a (87.6 minutes, 578 CPU-minutes). The
+design notes give each bench's minutes and what was tried.
 
 Outside CI, `make recalibration` runs the receiver with a -28 dBm carrier at
 the LO frequency, holds RST_N low for 5 us with the carrier still on and
