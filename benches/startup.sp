@@ -46,13 +46,17 @@ cload_in outin 0 1p
 cload_qp outqp 0 1p
 cload_qn outqn 0 1p
 
-* copy of the DAC's MSB source and cascode, its drain at the summing-node level
+* Copy of the DAC's MSB source and cascode, its drain at the summing-node
+* level. Its 33 gates add about a twelfth to the unit line's load, which
+* slows the line a little against the chip.
 xcopy_source copy_s bias_dac vdd_rest vdd_rest sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
 xcopy_cascode copy_x bias_cascode copy_s vdd_rest sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vprobe_dac copy_x 0 0.6
 
 .csparam t_probe={t_ramp+t_after}
 .csparam t_probe_start={t_ramp+t_after-100n}
+.csparam t_release={t_ramp+5u}
+.csparam t_release_start={t_ramp+5u-20n}
 
 .tran 10n {t_ramp+5u} 0 20n uic
 
@@ -67,7 +71,7 @@ meas tran ramp_tia_i avg i(vprobe_tia_i) from=$&t_probe_start to=$&t_probe > /de
 meas tran ramp_tia_q avg i(vprobe_tia_q) from=$&t_probe_start to=$&t_probe > /dev/null
 meas tran ramp_divider avg i(vprobe_divider) from=$&t_probe_start to=$&t_probe > /dev/null
 meas tran ramp_bandgap avg v(xbias.xcore.vbg) from=$&t_probe_start to=$&t_probe > /dev/null
-meas tran release_20u avg i(vprobe_dac) from=24.98u to=25u > /dev/null
+meas tran release_20u avg i(vprobe_dac) from=$&t_release_start to=$&t_release > /dev/null
 
 * the same deck from its operating point at full supply
 alterparam start_level=1
@@ -102,22 +106,24 @@ echo "current_ratio = $&ratio_bandgap"
 echo "bandgap_v = $&op_bandgap"
 
 * DAC current at the end of the 5 us reset, after other ramps from 0 V
-* Gear, since the trapezoidal rule rings by 4% a step on the probe current.
+* Gear, since the trapezoidal rule rings by 4% a step on the probe current,
+* and a 10 ns step: at 20 ns the 50 ns ramp read 0.13% low when slow and hot,
+* and 5 ns moved it by 0.02% more.
 alterparam start_level=0
 alterparam t_ramp=50n
 reset
 option method=gear
-tran 10n 5.05u 0 20n uic
+tran 10n 5.05u 0 10n uic
 meas tran release_50n avg i(vprobe_dac) from=5.03u to=5.05u > /dev/null
 alterparam t_ramp=2u
 reset
 option method=gear
-tran 10n 7u 0 20n uic
+tran 10n 7u 0 10n uic
 meas tran release_2u avg i(vprobe_dac) from=6.98u to=7u > /dev/null
 alterparam t_ramp=100u
 reset
 option method=gear
-tran 10n 105u 0 20n uic
+tran 10n 105u 0 10n uic
 meas tran release_100u avg i(vprobe_dac) from=104.98u to=105u > /dev/null
 
 * and after a 2 us dip to 0 V from operation, RST_N low from just before it
@@ -127,7 +133,7 @@ alterparam t_dip=1u
 alterparam reset_level=1
 reset
 option method=gear
-tran 10n 8.2u 0 20n
+tran 10n 8.2u 0 10n
 meas tran release_dip avg i(vprobe_dac) from=8.18u to=8.2u > /dev/null
 
 let dac_ratio_50n = tran3.release_50n / tran2.op_dac

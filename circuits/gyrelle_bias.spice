@@ -157,8 +157,8 @@ xrtail atail vss vss sky130_fd_pr__res_high_po_0p35 l=60
 * dominant pole, to vdd so the branch sources keep their VSG under ripple
 xcc gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* output filter, about 0.3 us with R3, so that vbg settles within the reset
-* after a fast supply ramp. The copy filter of the DAC reference does the
+* output filter, a third of the 1 us it had at m=6, so that vbg settles
+* within the reset after a fast supply ramp. The copy filter of the DAC reference does the
 * ripple filtering.
 xcout vbg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 
@@ -246,13 +246,14 @@ xdecc vbc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 * 3/8 of its share of the reference and the cascode line's at about half,
 * and the mirrors settle the rest. Tripping the unit line at 3/4 overshot
 * and left 1.2% of the unit current at the end of the reset at ss_cold, and
-* at half it left 0.9% when slow and hot.
+* at half it left 1.0% when slow and hot.
 xpulld vbd o1f rst_n vdd vss gyrelle_line_pull units=16 sinkw=0.55 sinkl=12
 xpullc vbc o1f rst_n vdd vss gyrelle_line_pull units=1 sinkw=0.42 sinkl=6
 .ends gyrelle_dac_reference
 
 * Pulls a bias line down through xdrop while rst_n is low and a replica of the
-* line's own diode, units of w=2 l=20, conducts less than the sink.
+* line's own diode, units of w=2 l=20, conducts less than the sink. On the
+* unit line, 32 replica units settled no better than 16.
 .subckt gyrelle_line_pull line sinkgate rst_n vdd vss units=1 sinkw=1 sinkl=12
 * replica and sink
 xrep sense line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units} mult={units}
@@ -266,6 +267,8 @@ xnorn2 pull sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * A resistor rather than a mirror limits the pull, so that the pull weakens as
 * the line nears its level and no gate of the reference is kicked when it stops.
+* About 20 kohm; 10 kohm was no better with the half trip (0.57% against 0.53%
+* of the unit current at ss_cold).
 xswitch line pull drop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrop drop vss vss sky130_fd_pr__res_high_po_0p35 l=21
 .ends gyrelle_line_pull

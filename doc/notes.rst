@@ -418,7 +418,8 @@ DAC bias lines unsettled after a power-up
      ss_cold, and was not kept.
    - The unit line's replica tripping at 3/8 of its share, the cascode
      line's still at half: 0.52% when slow and hot, at most 0.11% at the
-     three corners and 0.39% at the other crossings. At about 1/4 the pull stopped so early that x2d was
+     three corners and 0.39% at the other crossings, on a 20 ns step (0.62%
+     when slow and hot on the bench's 10 ns step, below). At about 1/4 the pull stopped so early that x2d was
      still pulling at the release at ss_cold (-0.27%). The 3/8 trip is the
      design.
 
@@ -429,6 +430,28 @@ DAC bias lines unsettled after a power-up
    bridges drive the fixed corner level during a ramp, above the ramping
    supply. RST_N holds the logic through the ramp, and this was not studied
    further.
+
+   A reading of the change found four things, mended or recorded here.
+
+   - The settling runs' 20 ns maximum step was not fine enough. The 50 ns
+     ramp when slow and hot read 0.54%, 0.67% and 0.68% of the unit
+     current at 20, 10 and 5 ns, and at ss_cold 0.08%, 0.11% and 0.11%.
+     ``startup`` now takes them on 10 ns (0.62% when slow and hot, 0.11%
+     at worst at the corners). The ratio divides two runs on different
+     time points, and the 100 us ramp reads 1.00001 at every corner, so
+     that floor is far below the row.
+   - ``powerup``'s window refitted 0.2 us later (``--at t_settle=0.4e-6``)
+     gave 0.75 and 1.79 mV at ss_cold against 0.76 and 2.14, and 0.92 and
+     1.68 mV at tt against 1.00 and 2.07. The Q output still moves in the
+     window after the LO start, as in ``idle``.
+   - The waveforms of ``powerup`` at ss_cold (a copy of the run's deck
+     that writes them): the unit line reaches its level before the ramp
+     ends, but the cascode line is still 15 mV above its own at the
+     release and settles over about 10 us on x2c's current. The ``startup``
+     copy reads 1.0006 of its current for that case, so it is left.
+   - ``powerup`` takes 180,000 to 210,000 iterations, about 78,000 of them
+     up to the LO start, and 144,000 to 188,000 a microsecond of running
+     LO (CI run of commit 0301480).
 
    The rows that the change could move were run again by ``signoff sim``
    on commit 2a61941, whose unit-line replica tripped at half its share;
