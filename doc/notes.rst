@@ -1998,6 +1998,11 @@ Minutes of each bench, sixth cut
    3.8 ms in the fifth cut, so the budget is met here by the machine alone
    and would be missed again at the earlier rate.
 
+   The CI run of commit a057303, after the settling runs of ``startup``
+   moved to a 10 ns step, took 37.7 minutes and 230 CPU-minutes for the
+   signoff runs, with the same iteration counts at 0.90 to 1.29 ms an
+   iteration in the idle phases. Its figures are the datasheet's.
+
 Crossed corners
 ---------------
 

@@ -28,8 +28,8 @@ loads.
 
 ## Results
 
-Every figure below comes from the CI `signoff run` of commit 0301480 (a clean
-clone, `.ci/run` with an empty HOME, 30.6 minutes on eight cores and 185
+Every figure below comes from the CI `signoff run` of commit a057303 (a clean
+clone, `.ci/run` with an empty HOME, 37.7 minutes on eight cores and 230
 CPU-minutes for the two signoff runs), at
 the three corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -40 C,
 ff_hot 1.98 V 85 C) and, where the row asks, five mismatch seeds. Both
@@ -56,7 +56,7 @@ and max.
 | TIA self-bias loop phase margin | at least 45 deg | 105.2 deg | ss_cold | schematic | met |
 | bias loops: references and bandgap | at least 45 deg | 80.1 and 68.0 deg | tt, ss_cold | schematic | met |
 | start-up current ratio | 0.9 to 1.1 | 1.079 (0.989 to 1.079) | ss_cold | extracted core | met |
-| DAC current at the end of the 5 us reset after ramps of 50 ns to 100 us from 0 V and a 2 us dip, over its settled value | 0.99 to 1.01 | 1.0011 (1.0000 to 1.0011) | tt | extracted core | met |
+| DAC current at the end of the 5 us reset after ramps of 50 ns to 100 us from 0 V and a 2 us dip, over its settled value | 0.99 to 1.01 | 1.0011 (0.9999 to 1.0011) | tt | extracted core | met |
 | noise figure, an estimate from .noise (stretch) | at most 12 dB | 18.5 dB | ss_cold | extracted core | missed |
 | image rejection under mismatch (stretch) | at least 30 dB | 40.3 dB | tt, seed 1 | extracted core | met |
 | switch pair resistance | at most 25 ohm | 15.3 ohm | ss_cold | extracted core | met |
@@ -88,7 +88,7 @@ notes, Supply rejection, give the runs). CI met its budget in this run
 only because the machine was faster: the two runs of each of the 15
 seeded idle draws took 166,000 to 171,000 Newton iterations each, as
 before, and the idle bench was still half of the bench minutes, but each
-iteration took 0.74 to 0.96 ms with the eight cores full, against 2.5 to
+iteration took 0.90 to 1.29 ms with the eight cores full, against 2.5 to
 3.8 ms in the run of commit dbb6d3a (87.6 minutes, 578 CPU-minutes). The
 design notes give each bench's minutes and what was tried.
 
